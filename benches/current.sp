@@ -1,0 +1,59 @@
+Visnel current: supply current settled after a wake, then in power-down with the clock running
+.include spice/visnel.spice
+.include spice/visnel_bias.spice
+.include spice/visnel_ota.spice
+.include spice/visnel_feedback.spice
+.include spice/visnel_fvf.spice
+.include build/seq/visnel_seq.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include benches/include/frontend.spice
+
+* The kit's flip-flops lose state between coarse time points at the default
+* tolerances, and the sequencer then skips counts. Both tolerances together
+* keep the gate netlist in step with its RTL.
+.option reltol=1e-4 trtol=1
+
+* SUPPLIES
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* DIGITAL INPUTS
+* Awake from 5 us to 50 us, then asleep with the clock still running.
+ven en_source 0 pwl(0 0 5u 0 5.005u {vddd} 50u {vddd} 50.005u 0)
+vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 120n 250n)
+vrun clk_run_source 0 {vddd}
+vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
+xinputs en_source clk_source clk_run_source rst_source en clk rst_n vddd 0 digital_inputs
+
+* PHOTODIODE
+iambient iin 0 1u
+xdiode iin 0 photodiode
+
+* MACRO AND ADC INPUT
+* The kit buffers that drive the macro's inputs are supplied apart, so that
+* vddd carries the sequencer alone.
+xdut vdda 0 vddd_macro iin out en clk rst_n ready visnel
+vmeter vddd vddd_macro 0
+vsample sample_source 0 {vddd}
+xsample sample_source sample sample_b vddd 0 sample_control
+xadc out sample sample_b vsample vdda 0 adc_input
+
+.control
+set num_threads=1
+save v(out) v(en) v(ready) i(vdda) i(vmeter)
+tran 50n 80u
+* active: settled and released, 25 to 45 us
+meas tran q_active integ i(vdda) from=25u to=45u
+let active = -q_active / 20u * 1e6
+* power-down: 10 to 30 us after en falls, the macro's vdda and vddd together
+meas tran q_vdda integ i(vdda) from=60u to=80u
+meas tran q_vddd integ i(vmeter) from=60u to=80u
+let pd_vdda = -q_vdda / 20u * 1e9
+let pd_vddd = q_vddd / 20u * 1e9
+let pd = pd_vdda + pd_vddd
+echo "active_ua = $&active"
+echo "powerdown_na = $&pd"
+echo "powerdown_vdda_na = $&pd_vdda"
+echo "powerdown_vddd_na = $&pd_vddd"
+.endc
+.end

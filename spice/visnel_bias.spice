@@ -1,0 +1,68 @@
+* visnel_bias
+
+.subckt visnel_bias vdda vssa en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn
+
+* ENABLE LOGIC
+xinv_en_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xinv_en_n en_b en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+xinv_tr_p track_b vcm_track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xinv_tr_n track_b vcm_track vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+
+* BETA MULTIPLIER
+* Weak-inversion NMOS pair with K = 11.5. I0 R1 is about n UT ln(K), 90 mV at 27 C.
+xm1 nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=3 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two units, gm/ID near 20 at 1.25 uA
+xm2 pbias nbias rsrc vssa sky130_fd_pr__nfet_01v8 w=69 l=3 nf=23 ad=20.01 as=20.01 pd=138.6 ps=138.6 $ 23 units, K = 11.5, deep weak inversion
+xm3 nbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit, gm/ID near 10 for matching
+xm4 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit, gm/ID near 10 for matching
+xr1a rsrc r1_1 vssa sky130_fd_pr__res_high_po w=1 l=35 $ R1 as six units, 11.8 kOhm each
+xr1b r1_1 r1_2 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr1c r1_2 r1_3 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr1d r1_3 r1_4 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr1e r1_4 r1_5 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr1f r1_5 vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+
+* START-UP
+* ydet starts at ground, so xst injects into nbias until the reference charges ydet through xdet.
+* Once running, ydet sits at vdda and the start-up draws no current.
+xsten sa en_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the start path when disabled
+xst nbias ydet sa vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick well above the 1.25 uA core current
+xdet ydet pbias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit, charges ydet in well under 1 us
+xydis ydet en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets ydet while disabled
+xcy ydet vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds ydet low through a slow supply ramp
+
+* SLEEP CLAMPS
+xclp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every PMOS gate to vdda
+xcln nbias en_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every NMOS gate to vssa
+
+* OUTPUT MIRRORS
+xota ib_ota nbias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units, 2.5 uA
+xfvfp ib_fvfp nbias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units, 2.5 uA
+xfvfn ib_fvfn pbias vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=3 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two units, 2.5 uA
+
+* VCM
+* vcm = 2 I0 R2 is a fixed multiple of I0 R1, so it is PTAT and does not depend on the sheet resistance.
+xvcm vcm pbias vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=3 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ two units, 2.5 uA
+xr2a vcm r2_1 vssa sky130_fd_pr__res_high_po w=1 l=35 $ R2 as ten units of R1's size
+xr2b r2_1 r2_2 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2c r2_2 r2_3 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2d r2_3 r2_4 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2e r2_4 r2_5 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2f r2_5 r2_6 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2g r2_6 r2_7 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2h r2_7 r2_8 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2i r2_8 r2_9 vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+xr2j r2_9 vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
+
+* BOOST
+* Ten times the current into one unit gives the same open-circuit voltage at a tenth of the source
+* resistance. It joins vcm, not vcm_hold, so its off switch never leaks charge from the hold capacitor.
+xbst bdrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=3 nf=20 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ twenty units, 25 uA
+xbsw vboost track_b bdrain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain side, so its drop costs no current
+xrb vboost vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ one unit, R2 / 10
+xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron near 1 kOhm against 12 kOhm
+
+* HOLD
+xhsw vcm vcm_track vcm_hold vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fC of channel charge, L = 0.5 for low leakage
+xch vcm_hold vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ about 11 pF
+
+.ends visnel_bias

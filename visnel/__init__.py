@@ -1,0 +1,1 @@
+"""Visnel photodiode front end: measurement and model code."""
