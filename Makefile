@@ -1,15 +1,18 @@
 PYTHON   ?= python3
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set, so the SKY130 kit cannot be found)
+endif
+export PDK_ROOT
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG   := signoff/visnel.toml
 
-.PHONY: all setup seq gmid test check pulse fvf-noise noise-terms block signoff clean
+.PHONY: all setup seq gmid layout layout-png test check pulse fvf-noise noise-terms block signoff crossings follower-margin clean
 
-all: seq gmid
+all: seq gmid layout
 
 # PYTHON PACKAGES
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy matplotlib gdstk
 
 # SEQUENCER NETLIST
 seq: build/seq/visnel_seq.spice
@@ -28,11 +31,30 @@ build/gmid/.done: scripts/gmid.py
 	$(PYTHON) scripts/gmid.py --out build/gmid
 	touch $@
 
+# LAYOUT OF THE DRAWN CORE
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/visnel_tia.gds
+
+# Magic's load opens a unit left by an earlier run and the generator draws over
+# it, so the units are always made in an empty folder.
+build/layout/units/.done: layout/units.tcl
+	rm -rf build/layout/units
+	mkdir -p build/layout/units
+	cd build/layout/units && magic -dnull -noconsole -rcfile $(MAGIC_RC) ../../../layout/units.tcl > magic.log
+	touch $@
+
+build/layout/visnel_tia.gds: layout/visnel_tia.py build/layout/units/.done
+	$(PYTHON) layout/visnel_tia.py
+
+layout-png: build/layout/visnel_tia.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/visnel_tia_layout.png
+
 # TESTS AND SIGN-OFF
 test: seq
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || exit 1; \
@@ -41,22 +63,45 @@ signoff: seq
 check: test signoff
 
 # MAIN JOB: one LED pulse through the whole macro at tt
-pulse: seq
+pulse: seq layout
 	signoff sim $(CONFIG) pulse --corner tt
-	$(PYTHON) scripts/plot_pulse.py build/signoff/visnel.sim.pulse/spec/pulse/tt/pulse_wave.txt build/pulse_tt.png
+	$(PYTHON) scripts/plot_pulse.py build/signoff/visnel.sim.pulse/spec/pulse/tt/pulse_wave.txt build/pulse_tt.png \
+		--title "pulse bench, tt, extracted core"
 
 # NOISE BY DEVICE
-fvf-noise:
+fvf-noise: layout
 	signoff sim $(CONFIG) fvf_noise --corner tt
 
+# The split needs named devices, so it runs on the schematic of the drawn core.
 noise-terms:
-	signoff sim $(CONFIG) noise_terms --corner tt
+	signoff sim $(CONFIG) noise_terms --corner tt --schematic
 
 # ONE BLOCK DECK, for example make block BENCH=ota_loop CORNER=slow_cold
 BENCH  ?= ota_loop
 CORNER ?= tt
 block:
 	signoff sim benches/blocks/blocks.toml $(BENCH) --corner $(CORNER)
+
+# CROSSINGS, run by hand and never by CI
+# One run folder a corner, so that every corner keeps its own verdict for each
+# row. A corner that fails to run does not stop the others.
+CROSSINGS        := ss_cold_low_rc ff_hot_low_supply ff_hot_high_rc ss_hot_low_rc ff_cold tt_vdda_low tt_vddd_low
+CROSSING_BENCHES := ac noise psrr loop headroom startup pulse
+crossings: seq layout
+	mkdir -p build/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
+			--out build/crossings/$$corner || status=1; \
+	done; \
+	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings $(CROSSINGS) \
+		> build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; \
+	exit $$status
+
+# FOLLOWER MARGIN at its worst probed corner, run by hand and never by CI
+follower-margin: seq layout
+	signoff sim benches/follower_margin.toml loop -j 2 --out build/follower_margin
 
 clean:
 	rm -rf build

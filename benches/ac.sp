@@ -1,10 +1,11 @@
 Visnel ac: transimpedance, bandwidth and peaking behind the 10 pF photodiode
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice
 .include spice/visnel_fvf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/include/frontend.spice
 .include benches/include/held_core.spice
 

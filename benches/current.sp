@@ -1,26 +1,35 @@
 Visnel current: supply current settled after a wake, then in power-down with the clock running
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice
 .include spice/visnel_fvf.spice
 .include build/seq/visnel_seq.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/include/frontend.spice
 
 * The kit's flip-flops lose state between coarse time points at the default
 * tolerances, and the sequencer then skips counts. Both tolerances together
-* keep the gate netlist in step with its RTL.
-.option reltol=1e-4 trtol=1
+* keep the gate netlist in step with its RTL. KLU solves the same matrix
+* about a fifth faster than the default solver.
+.option reltol=1e-4 trtol=1 klu
 
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * DIGITAL INPUTS
-* Awake from 5 us to 50 us, then asleep with the clock still running.
-ven en_source 0 pwl(0 0 5u 0 5.005u {vddd} 50u {vddd} 50.005u 0)
-vclk clk_source 0 pulse(0 {vddd} 0 5n 5n 120n 250n)
+* Awake from just after 5 us to 50 us, then asleep with the clock still
+* running. en rises 20 ns after the clock edge at 5 us, once it has passed the
+* AND gate, so the sequencer waits a whole clock as in its slowest wake.
+* The clock runs from 4 us for 80 cycles, 7 us past ready, and again from 49 us
+* to the end. Between the two the sequencer holds its own clock off, and the
+* active figure is vdda's alone, so a running bench clock would only cost
+* simulation time there.
+ven en_source 0 pwl(0 0 5.02u 0 5.025u {vddd} 50u {vddd} 50.005u 0)
+vclk_wake clk_source clk_sleep pulse(0 {vddd} 4u 5n 5n 120n 250n 80)
+vclk_sleep clk_sleep 0 pulse(0 {vddd} 49u 5n 5n 120n 250n 124)
 vrun clk_run_source 0 {vddd}
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
 xinputs en_source clk_source clk_run_source rst_source en clk rst_n vddd 0 digital_inputs

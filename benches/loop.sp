@@ -1,10 +1,11 @@
 Visnel loop: transimpedance and follower loop gains by Tian probe
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice
 .include spice/visnel_fvf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include benches/include/frontend.spice
 .include benches/include/held_core.spice
 
@@ -58,13 +59,13 @@ foreach case 1 2 3 4 5
     set iprobe = iprobe_tia
     set driving = xh.xcore.ota_out
     set driven = tia_out
-    set figure = tia_pm_deg
+    set loop = tia
   else
     set vprobe = vprobe_fvf
     set iprobe = iprobe_fvf
     set driving = xh.xcore.xfvf.gate
     set driven = xh.xcore.xfvf.drive
-    set figure = fvf_pm_deg
+    set loop = fvf
   end
 
   alter $vprobe acmag = 1
@@ -85,16 +86,54 @@ foreach case 1 2 3 4 5
   let loopphase = 180 / pi * cph(loopgain)
   let lowdb = loopdb[0]
   let last = length(loopdb) - 1
-  if lowdb > 0 & loopdb[last] < 0
-    meas ac crossover when loopdb=0 fall=1
-    meas ac crossphase find loopphase at=crossover
-    let margin = 180 + crossphase
+  echo "loop_dc_db_case$case = $&lowdb"
+
+  * 0 DB CROSSINGS
+  * Every sign change of the gain in dB over the sweep counts, so a loop with
+  * a second crossing, or none, is printed as such.
+  let above = loopdb gt 0
+  let crossings = floor(mean(abs(above[1,last] - above[0,last-1])) * last + 0.5)
+  echo "{$loop}_crossings = $&crossings"
+
+  * PHASE MARGIN
+  * The least margin over every crossing. A loop that never crosses, or whose
+  * low-frequency phase shows positive feedback, gets none, so its row fails.
+  if crossings > 0 & abs(loopphase[0]) < 90
+    let margin = 360
+    let crossing = 1
+    while crossing <= crossings
+      meas ac crossphase find loopphase when loopdb=0 cross=$&crossing
+      if 180 + crossphase < margin
+        let margin = 180 + crossphase
+      end
+      let crossing = crossing + 1
+    end
+    meas ac crossover when loopdb=0 cross=1
     let crossover_mhz = crossover / 1e6
-    echo "$figure = $&margin"
+    echo "{$loop}_pm_deg = $&margin"
     echo "crossover_mhz_case$case = $&crossover_mhz"
-    echo "loop_dc_db_case$case = $&lowdb"
   else
-    echo "case $case: the loop gain never crosses 0 dB, so it has no phase margin"
+    echo "{$loop}_pm_deg = none"
+    echo "case $case: no 0 dB crossing, or no negative feedback at 10 Hz"
+  end
+
+  * GAIN MARGIN
+  * The least margin over every crossing of -180 degrees in the sweep.
+  let lagging = loopphase lt -180
+  let turns = floor(mean(abs(lagging[1,last] - lagging[0,last-1])) * last + 0.5)
+  if turns > 0
+    let gain_margin = 1000
+    let turn = 1
+    while turn <= turns
+      meas ac turngain find loopdb when loopphase=-180 cross=$&turn
+      if -turngain < gain_margin
+        let gain_margin = -turngain
+      end
+      let turn = turn + 1
+    end
+    echo "{$loop}_gm_db = $&gain_margin"
+  else
+    echo "case $case: the phase never reaches -180 degrees below 1 GHz, so the loop has no gain margin"
   end
 end
 .endc

@@ -1,7 +1,13 @@
 * visnel_bias start-up from the enable edge and from a slow supply ramp
 
 .include spice/visnel_bias.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* Trapezoidal integration rings on the probe currents once they have settled
+* (20% from step to step at 1.95 V and -20 C, with the bias nodes flat), which
+* can fake a late start-up. Gear damps that ringing and leaves the real start-up,
+* which is far slower than the 10 ns step, as it is.
+.option method=gear
 
 * ENABLE EDGE
 * The supply is up from the start and en rises at 10 us, with vcm_track as the sequencer drives it.
@@ -44,7 +50,8 @@ meas tran final_ramp avg i(vm_ramp) from=125u to=130u
 let error_edge = abs(i(vm_edge) / final_edge - 1)
 let error_ramp = abs(i(vm_ramp) / final_ramp - 1)
 
-* A reference that never started ends near zero current, and then no figure is printed.
+* A reference that never started ends near zero current. Its figure is then
+* printed as none, which fails the row rather than leaving the case out.
 let least_current = 1u
 
 * FROM THE ENABLE EDGE
@@ -57,6 +64,9 @@ meas tran settle_edge when error_edge=0.05 fall=last
 if (final_edge > least_current) & (edge_at > 0) & (settle_edge > edge_at)
   let start_us = (settle_edge - edge_at) * 1e6
   echo "start_us = $&start_us"
+else
+  echo "start_us = none"
+  echo "enable edge: the reference did not start"
 end
 
 * FROM THE SUPPLY RAMP
@@ -69,6 +79,9 @@ if (final_ramp > least_current) & (settle_ramp > 0)
     let start_us = 0
   end
   echo "start_us = $&start_us"
+else
+  echo "start_us = none"
+  echo "supply ramp: the reference did not start"
 end
 
 let edge_ua = final_edge * 1e6

@@ -9,7 +9,7 @@ import tempfile
 
 import numpy as np
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined")
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined")
 
 DEVICES = {
     "nfet_01v8": ("sky130_fd_pr__nfet_01v8", 1.0),

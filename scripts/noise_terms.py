@@ -22,6 +22,7 @@ TERMS = [
     ("bench", "ADC input, buffers, wiring", re.compile(r".")),
 ]
 
+BLOCK = re.compile(r"\.xcore\.x(feedback|ota|fvf|bias)\.|\.xcore\.xtia\.x(feedback|ota)\.")
 MOS_PART = re.compile(r"\.(1overf|id|igb|igd|igs|rd|rs|rg|rbps|rbpd|rbpb|rbsb|rbdb|corl)$")
 RESISTOR_PART = re.compile(r"_(thermal|1overf)$")
 
@@ -61,6 +62,9 @@ def read_terms(text):
         part = MOS_PART.search(name) if name.startswith(".m.") else RESISTOR_PART.search(name)
         if part and not flicker:
             continue
+        if name.startswith(".m.") and ".xcore." in name and not BLOCK.search(name):
+            # An extracted core names its devices by number, so no block can be told.
+            raise NoiseLogError(f"device {name.lstrip('.')} of the core belongs to no block; split the noise on the schematic")
         for key, _, pattern in TERMS:
             if pattern.search(name):
                 # a device total already holds its flicker, so a flicker line

@@ -2,14 +2,14 @@
 
 .subckt visnel_core vdda vssa iin tia_out out en_bias vcm_track en_amp fb_short
 xbias vdda vssa en_bias vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn visnel_bias
-xota vdda vssa vcm_hold iin ota_out en_amp ib_ota visnel_ota
+xtia vdda vssa iin vcm_hold ota_out tia_out en_amp fb_short vcm_track ib_ota ib_ota_hold visnel_tia
 * The loop bench breaks the transimpedance loop across this strap.
 rstrap ota_out tia_out sky130_fd_pr__res_generic_m1 w=1 l=2
-xfeedback iin tia_out fb_short vssa visnel_feedback
 xfvf vdda vssa tia_out out en_bias vcm_track ib_fvfp ib_fvfn visnel_fvf
 
 * WIRE LOAD ESTIMATE
-* Routing between blocks is not drawn yet. Each net gets 0.2 fF/um over its
+* The drawn core's own wiring comes from its extraction. Routing between
+* blocks is not drawn yet. Each net gets 0.2 fF/um over its
 * estimated length in metal 2 to 3 (iin and tia_out 250 um, out 150 um, vcm_hold
 * and the bias lines 300 um), and the vcm_hold route gets 5 fF to vdda for the
 * stretch it runs beside the supply.

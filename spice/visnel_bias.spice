@@ -63,6 +63,6 @@ xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 
 * HOLD
 xhsw vcm vcm_track vcm_hold vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fC of channel charge, L = 0.5 for low leakage
-xch vcm_hold vssa sky130_fd_pr__cap_mim_m3_1 w=74 l=74 $ about 11 pF
+xch vcm_hold vssa sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ about 22 pF, so the pair couples less tail noise onto the held node
 
 .ends visnel_bias

@@ -16,7 +16,7 @@ xmload gate phold vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd
 
 * COMPENSATION
 * The cap returns to vdda, so the fold's drain follows the supply and M2 sees no ripple.
-xccomp vdda gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ dominant pole, 54 degrees or more with the 2 pF load
+xccomp vdda gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ dominant pole, keeps the margin above 50 degrees with the 2 pF load
 
 * REFERENCE DIODES
 xmrefp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ PMOS unit, 2.5 uA

@@ -1,10 +1,19 @@
 * visnel_ota: two-stage Miller OTA with a large PMOS input pair
 
-.subckt visnel_ota vdda vssa inp inn out en ib
+.subckt visnel_ota vdda vssa inp inn out en track ib ib_hold
 
 * BIAS
 xref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit cell for the 2.5 uA sunk at ib
-xtail tail ib vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.24 as=16.24 pd=120.1 ps=120.1  $ 14 units, 35 uA, Vdsat 0.17 V
+xtail tail ib_hold vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=23.2 as=23.2 pd=171.6 ps=171.6  $ 20 units, 50 uA, more pair gm for the white noise
+
+* TRACK AND HOLD
+* The tail and load gates are sampled from the reference diode while both
+* track and en are high (the reset phase), so the beta multiplier's noise
+* never reaches the tail during measurement.
+xtrk1 ib track ib_track vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small injection, settles well within the reset phase
+xtrk2 ib_track en ib_hold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ same
+xhold ib_hold vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, bottom plate on vdda
+xclamp_hold ib_hold en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its leakage noise on the held line stays small
 
 * INPUT PAIR
 * The bulk is tied to the tail to avoid body effect, so Vsg stays near 1.07 V at slow_cold.
@@ -12,12 +21,12 @@ xinn mirror inn tail tail sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.
 xinp first inp tail tail sky130_fd_pr__pfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=658.6 ps=658.6  $ matched to xinn
 
 * MIRROR LOAD
-xmirror_diode mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=12 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ gm/Id 5, long L for flicker
-xmirror first mirror vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=12 nf=2 ad=3.48 as=3.48 pd=25.2 ps=25.2  $ matched to xmirror_diode
+xmirror_diode mirror mirror vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=12 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6  $ gm/Id 6, long L for flicker, W/L of 2 keeps xmirror well in saturation at fs and 85 C
+xmirror first mirror vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=12 nf=4 ad=6.96 as=6.96 pd=48.6 ps=48.6  $ matched to xmirror_diode
 
 * SECOND STAGE
 xdriver out first vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3  $ gm/Id 15, Vdsat 0.12 V below the lowest vcm
-xload out ib vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.24 as=16.24 pd=120.1 ps=120.1  $ 14 units, 35 uA
+xload out ib_hold vdda vdda sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=16.24 as=16.24 pd=120.1 ps=120.1  $ 14 units, 35 uA
 
 * COMPENSATION
 * The nulling resistor is three times 1/gm of xdriver, so its zero sits in the left half plane below the loop crossover.

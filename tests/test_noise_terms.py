@@ -41,3 +41,9 @@ def test_garbled_value_fails():
     text = "inoise_total = 1e-10\ninoise_total.m.xh.xcore.xota.xinn.msky130_fd_pr__pfet_01v8 = nan(ind)x\n"
     with pytest.raises(NoiseLogError, match="unreadable value"):
         read_terms(text)
+
+
+def test_extracted_core_fails():
+    text = "inoise_total = 1e-10\ninoise_total.m.xh.xcore.xtia.x17.msky130_fd_pr__pfet_01v8 = 1e-11\n"
+    with pytest.raises(NoiseLogError, match="belongs to no block"):
+        read_terms(text)

@@ -1,7 +1,7 @@
 * visnel_bias operating point, tracking and sleep
 
 .include spice/visnel_bias.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vsup vdda 0 {vdd}

@@ -1,6 +1,6 @@
 visnel_fvf headroom
 .include spice/visnel_fvf.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}

@@ -1,7 +1,7 @@
 ota_ac: closed-loop transimpedance with the 10 pF photodiode
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 vdda vdda 0 {vdd}

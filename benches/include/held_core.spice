@@ -13,6 +13,7 @@ xbuf_short short_level vssa vssa vddd vddd fb_short sky130_fd_sc_hd__buf_2
 xcore vdda vssa iin tia_out out en_bias vcm_track en_amp fb_short visnel_core
 
 lhold_vcm xcore.xbias.vcm xcore.vcm_hold 1e9
+lhold_ota xcore.ib_ota xcore.ib_ota_hold 1e9
 lhold_p xcore.ib_fvfp xcore.xfvf.phold 1e9
 lhold_n xcore.ib_fvfn xcore.xfvf.nhold 1e9
 lhold_cas xcore.xfvf.casref xcore.xfvf.cas 1e9

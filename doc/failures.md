@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the corner named.
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs at the corner named. Figures of an earlier sizing come from runs of that sizing, which the project does not keep, so only the figures of the present circuit can be made again from the repository.
 
 ## Bias reference
 
@@ -12,10 +12,16 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **Reset-phase margin of 56.7 degrees at fast_hot.** A 3.2 kOhm nulling resistor sat close to 1/gm of the second-stage driver, so its zero added no phase. It was raised to 6.2 kOhm, which puts a left-half-plane zero below crossover and gives 68.6 degrees in the block bench.
 
+- **Noise stretch missed at fast_hot (181.1 pA against 170).** Two thirds of the 45 pA bias term at tt reached the output through the OTA's tail, the pair's gate capacitance and the held vcm node, because the tail and the second-stage load sat on the beta multiplier's live line. Attempts, each run with the noise bench at fast_hot on the schematic:
+  1. The tail and load gates were moved to a held line (ib_hold), tracked from the reference diode through the reset phase by two NMOS switches onto a 2 pF MIM and clamped to vdda in sleep, as the follower's lines are. The bias term fell from 49.5 to 0.06 pA, and the total from 181.1 to 172.8 pA (152.5 pA at tt). Still missed.
+  2. The tail was raised from 14 to 20 units (35 to 50 uA), which lifts the pair's gm and cuts the OTA's thermal term from 47.7 to 40.2 pA. The total is 169.2 pA at fast_hot (148.6 at tt, 132.1 at slow_cold), met by 0.8 pA. It costs 15 uA (active current 119.6 uA at tt, current bench) and left the saturation margin at slow_cold at 105 mV over 10 samples (headroom bench).
+  3. The mirror was widened for the case below, which put the total at 170.0 pA on the extracted core. The vcm hold capacitor was then doubled from 11 to 22 pF, so the pair's gate capacitance couples less of the tail's own noise onto the held node. The total is 169.1 pA at fast_hot on the extracted core (148.5 at tt, 131.9 at slow_cold), met by 0.9 pA, for 5,500 um^2 more MIM in the bias block.
+- **Positive feedback read by the loop probe at fs, 1.95 V, 85 C, low R and C.** After the tail went to 50 uA, the mirror's 25 uA a side at W/L = 12/12 needed 1.15 V of Vgs there, while the first stage's output sits at the driver's 0.73 V, so the mirror output stood only 172 mV above its Vdsat of 0.55 V with its drain 0.42 V below the diode's. The loop's gain at 10 Hz fell from 71 dB at tt to 49 dB (extracted core), and an ac run of the closed loop showed the input pair's differential voltage in antiphase to the output, with the held tail gate (ib_hold) moving with the output. The path from the output through ib_hold and the tail current had taken over from the pair. The transimpedance loop's gain read 65 dB with a phase of 180 degrees at 10 Hz, so the loop bench gave no phase margin, although the closed-loop response and a 1 uA step were normal. The mirror was widened to W/L = 24/12 (nf = 4), which gives 6 of gm/ID at tt and keeps its output saturated. The loop then reads 69 dB at -0.8 degrees there and 81.3 degrees of margin over 10 mismatch samples on the extracted core. It cost 0.7 pA of noise at fast_hot.
+
 ## Folded FVF
 
 - **Netlist refused by ngspice.** The kit's MOS devices are subcircuits and need `x` names, and their models stop at L = 20 um. Every long device uses L = 20 um.
-- **Loop gain flat at -19.5 dB.** A return-ratio run that cancelled M2's gm with a bench source disagreed with a probe in the loop, and its cause was not found. It was replaced by a Tian probe across a metal strap between the fold's drain and M2's gate, checked against a copy of the block with the probe inside it (both 7.281 MHz and -156.86 degrees).
+- **Loop gain flat at -19.5 dB.** A return-ratio run that cancelled M2's gm with a bench source disagreed with a probe in the loop, and its cause was not found. It was replaced by a Tian probe across a metal strap between the fold's drain and M2's gate. While designing, that probe agreed with a copy of the block that had the probe inside it, but the copy is not kept, so the agreement cannot be rerun from the project.
 - **23 degrees of margin in the first sizing.** The output pole, gm1 over 2 pF plus M1's gate capacitance, sat near crossover. The compensation at the fold's drain went from 1.8 to 7.2 pF and M1 from W/L = 250/4 to 500/2, which gives 58 degrees at tt.
 - **55 pA of FVF noise at the input in the first sizing.** The sink's thermal noise dominated. Current was moved into M1 (10 to 14.8 uA) and out of the fold (5 to 2.5 uA), and the cascode line was held as well, which gives 41 pA at tt.
 - **Clamp leakage noise of 5.5 pA at fast_hot.** The off NMOS clamp on the held sink line leaked into the hold capacitor. The clamps were lengthened to L = 4 um, which cuts it to 1.4 pA.
@@ -23,7 +29,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Sequencer
 
-- **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states, while the same netlist passed in Icarus. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge.
+- **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. The gate netlist has not been run in Icarus. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge.
 - **Weak clock driver.** ABC drove the gated clock of every flip-flop from an and2_0. The synthesis script upsizes that gate to and2_4.
 - **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output comes straight from a flip-flop.
 - **A stopped clock in sleep would have skipped the next wake-up.** en falling only gated the outputs, and the state returned to IDLE a few clocks later. With the clock stopped first, the next wake found the state still READY and released the amplifier at once. en low now clears every flip-flop asynchronously.
+
+## Drawn core
+
+- **The layout could not be read by the DRC check ("A cell with name pair_row already exists").** The layout script read a unit's GDS again for every placement, which added a second cell of the same name. Each unit is now read once and reused.
+- **The widened mirror drew over its old shape.** Magic's load opened the unit left in build/layout/units by the previous run, and the generator drew the new device on top of it, so LVS found a short between the mirror, the first stage and enb. The units are now always made in an emptied folder.
+- **LVS found iin and vcm shorted.** The gate strap of both A units of a pair row was one metal1 bar from the first A finger to the last, across the top gate pads of the B fingers between them. Each unbroken run of fingers now gets its own strap.
+
+## Benches
+
+- **The wake bench ran out of its 45 minutes on the extracted core at tt.** ngspice takes about 100 time steps for each cycle of the bench clock, because every 5 ns edge is resolved at the tolerances that the kit's flip-flops need, so the whole-circuit decks spend most of their time on clock cycles that change nothing after ready. A 12 us slice of the pulse deck took 390 s on the extracted core against 296 s on the schematic. The bench clock now runs in bursts that end a few microseconds after ready (64 cycles a wake in the wake bench, 80 cycles in the pulse bench). The current bench stops its clock only between ready and 1 us before en falls, because its power-down figure must include the clock gate's input toggling in sleep, and its active figure is vdda's alone. The decks use the KLU solver, which gave the same waveforms to within 1 uV in 21% less time. At tt on the extracted core the pulse bench now takes 10 minutes (30 before) and the current bench 14 minutes (31 before) with the same figures, and the time-outs are 90 minutes for the wake and current benches and 60 for the pulse bench.
