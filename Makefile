@@ -94,8 +94,10 @@ crossings: seq layout
 		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
 			--out build/crossings/$$corner || status=1; \
 	done; \
-	$(PYTHON) scripts/crossings_table.py benches/crossings.toml build/crossings $(CROSSINGS) \
-		> build/crossings/table.md || status=1; \
+	for corner in $(CROSSINGS); do \
+		echo "## $$corner"; \
+		cat build/crossings/$$corner/spec/table.md || status=1; \
+	done > build/crossings/table.md; \
 	cat build/crossings/table.md; \
 	exit $$status
 

@@ -112,7 +112,7 @@ corner is named.
      - In sleep every follower line is clamped off (PMOS gates to vdda,
        NMOS gates to vssa) and is tracked again at every wake.
      - The current bench measures power-down 10 to 30 us after en falls,
-       after a completed wake (28.1 nA at tt, 40.9 nA at fast_hot,
+       after a completed wake (28.1 nA at tt, 41.0 nA at fast_hot,
        extracted core).
    * - S3
      - A sequencer clocked through sleep draws about 0.7 uA from vddd,

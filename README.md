@@ -1,6 +1,6 @@
 # Visnel
 
-Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 160 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, schematic). It powers down between LED pulses and is woken by its own sequencer, next to a noisy digital supply.
+Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses and is woken by its own sequencer, next to a noisy digital supply.
 
 ```
                          Rf 100k || Cf 5.9p
@@ -18,46 +18,57 @@ Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wear
                                                   +--------------------------+
 ```
 
-The four analog blocks are hand-written SPICE subcircuits, one a file in spice/, with the reason for each device's size beside it. The sequencer is synthesisable SystemVerilog (rtl/visnel_seq.sv), which make synthesises with Yosys to sky130_fd_sc_hd cells. Every whole-circuit bench simulates that gate netlist at transistor level with the kit's cell netlists.
+The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with the reason for each device's size beside it. The OTA and its feedback network are drawn as one cell, visnel_tia, and every bench of the sign-off simulates its extracted netlist. The bias block and the follower are simulated as schematics with estimated wire loads. The sequencer is synthesisable SystemVerilog (rtl/visnel_seq.sv), which make synthesises with Yosys to sky130_fd_sc_hd cells. Every whole-circuit bench simulates that gate netlist at transistor level with the kit's cell netlists.
 
 | block | file | what it holds |
 |---|---|---|
-| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 11 pF with a 10x boost branch, three 2.5 uA outputs |
-| OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side, nfet_01v8 mirror of W/L = 12/12, 6.4 pF Cc with 6.2 kOhm nulling resistor |
+| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs |
+| OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep |
 | sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the outputs, clock gate, en as asynchronous clear |
-| top | spice/visnel.spice | visnel_core (the four blocks and the estimated wire loads) and visnel (core and sequencer) |
+| drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
+| top | spice/visnel.spice | visnel_core (bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
-The whole macro draws 104 uA from vdda at tt once settled (current bench, schematic), against the plan's 110 uA.
+The whole macro draws 119.4 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
+
+## Drawn core
+
+visnel_tia is the OTA with Rf, Cf and the reset path, drawn by one gdstk script (layout/visnel_tia.py) from unit devices that Magic's generators draw (layout/units.tcl). The input pair is a common-centroid array of two rows, A B B A over B A A B in units of eight fingers, with a dummy finger at each end. The NMOS mirror is interdigitated with end dummies, the tail, the second-stage load and the reference diode are matched 4/2 fingers in one row, Rf and the reset resistor are res_high_po strips side by side between two dummy strips, and Cf, Cc and the 2 pF hold capacitor are MIM arrays. Every net runs on its own metal3 trunk at the left edge, and every port is labelled there.
+
+The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), with 1,587 fF of extracted wiring capacitance. It is clean in the kit's KLayout DRC deck and in Magic's full rules, and netgen matches it to spice/visnel_tia.spice. Its bench (benches/tia.sp) drives the extracted core alone behind the 10 pF photodiode, with its reference current from a bench source and tia_out loaded by a 31.8 fF MIM for the follower's measured input capacitance. It gives a -3 dB bandwidth of 270.0 kHz at tt, 217.1 kHz at slow_cold and 347.0 kHz at fast_hot, against at least 100 kHz. The bias block, the follower and the routing between blocks are not drawn, so their wiring stays an estimate.
+
+![layout of visnel_tia](doc/visnel_tia_layout.png)
 
 ## Results
 
-All figures come from the schematic, as printed by `signoff run signoff/visnel.toml`, at the corners of the specification: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). Nothing is drawn or extracted yet, so no figure is from an extracted layout. The limit column is the specification's.
+The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from its layout, the bias block, the follower and the sequencer's cells from their schematics), as printed by `signoff run signoff/visnel.toml` in CI (`.ci/run` on a clean clone, 2026-12-25). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The last column is the worst corner of the same benches with every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, same day). The limit column is the specification's. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes), the worst case is given.
 
-| row | bench | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.8 | 88.5 |
-| -3 dB bandwidth (kHz) | ac | at least 100 | 289 | 233 | 369 |
-| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 |
-| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 160.4 | 142.2 | 181.1 |
-| vdda to output at 1 kHz (dB) | psrr | at most -40 | -54.9 | -53.8 | -63.6 |
-| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -54.5 | | |
-| vdda to output at 1 MHz (dB) | psrr | at most -20 | -45.3 | -40.8 | -51.3 |
-| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10) | 9.50 | 9.98 | 9.08 |
-| active current (uA) | current | at most 150 at tt | 104.0 | | |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.3 | 40.8 |
-| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
-| saturation margin at full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 106.6 | |
-| transimpedance loop phase margin, worst of zero, full scale and reset (deg) | loop | at least 45 | 83.6 | 86.9 | 79.3 |
-| follower loop phase margin (deg) | loop | at least 45 | 57.3 | 60.0 | 53.1 |
-| reference start-up from the enable edge (us) | startup | at most 10 | 0.91 | 1.31 | 2.64 |
-| model against transistors, noise (dB) | model | at most 1.5 | not built | | |
-| sequencer bench, reset test, flow and slack | | | not built | | |
+| row | bench | limit | tt | slow_cold | fast_hot | schematic, worst corner |
+|---|---|---|---|---|---|---|
+| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.8 | 88.5 | 88.5 at fast_hot |
+| -3 dB bandwidth (kHz) | ac | at least 100 | 270.5 | 219.6 | 341.6 | 229.0 at slow_cold |
+| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 |
+| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 | 169.0 at fast_hot |
+| vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.6 | -58.2 | -59.7 at slow_cold |
+| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | | -61.4 at tt |
+| vdda to output at 1 MHz (dB) | psrr | at most -20 | -58.0 | -55.2 | -53.5 | -54.7 at slow_cold |
+| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10) | 9.58 | 10.08 | 9.14 | 9.98 at slow_cold |
+| active current (uA) | current | at most 150 at tt | 119.4 | | | 119.6 at tt |
+| power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.4 | 41.0 | 40.9 at fast_hot |
+| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 | 88.7 at fast_hot |
+| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.2 | | 105.4 at slow_cold |
+| transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 | 83.4 at fast_hot |
+| follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 | 53.5 at fast_hot |
+| reference start-up from the enable edge (us) | startup | at most 10 | 0.90 | 1.07 | 0.76 | 1.07 at slow_cold |
+| model against transistors, noise (dB) | model | at most 1.5 | not built | | | |
+| sequencer bench, reset test, flow and slack | | | not built | | | |
 
-The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends. The stretch noise row is missed at fast_hot and the stretch wake row is met at every corner.
+The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
 
-Rows that are not met, and every part of the specification not built yet, are listed with their reasons in signoff/pending, which CI prints.
+The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
+
+The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -69,7 +80,7 @@ Rows that are not met, and every part of the specification not built yet, are li
 | out | analog out | follower output to the ADC's sampling switch and 2 pF |
 | en | digital in | wake request, asynchronous to clk |
 | clk, rst_n | digital in | 4 MHz bench clock and reset |
-| ready | digital out | high once the output has settled |
+| ready | digital out | asserted a fixed count of clocks after the wake request is synchronised, when the output is expected to have settled |
 
 ## Wake-up
 
@@ -77,7 +88,7 @@ Rows that are not met, and every part of the specification not built yet, are li
 |---|---|---|
 | synchronise en | 2 to 3 | all low, fb_short high |
 | bias | 12 | en_bias and vcm_track: the reference starts, the boost charges the vcm hold capacitor, the follower tracks its lines |
-| reset | 16 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path |
+| reset | 16 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
 | settle | 18 | vcm_track and fb_short low: references held, the output moves to vcm + Iamb Rf |
 | ready | | ready high, the sequencer's clock stops |
 
@@ -85,17 +96,30 @@ When en falls every enable falls at once, fb_short closes and every flip-flop is
 
 ## Tools
 
-The project needs ngspice, Yosys with read_slang, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy, matplotlib and pytest, and the sign-off command `signoff`. signoff runs the benches at every corner and mismatch sample and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy, matplotlib, gdstk and pytest, and the sign-off command `signoff`. Every deck runs through signoff, which builds the corner's model includes, simulates the extracted netlist of the drawn core and the schematics of the other blocks, runs the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The gm/ID tables that the first-cut sizes come from are built by `make gmid` into build/gmid. `make noise-terms` splits the noise by block, `make fvf-noise` gives the follower's own noise by device, and `make block BENCH=ota_loop CORNER=tt` runs one block characterisation deck.
-
-Set up and run the main job, one LED pulse through the whole macro at tt (the plot lands in build/pulse_tt.png):
+Set up and run the main job, one LED pulse through the whole macro at tt on the extracted core (the plot lands in build/pulse_tt.png):
 
     make setup pulse
 
-Set up and run the tests, pytest and then the whole sign-off:
+Set up and run the tests, pytest and then the whole sign-off of both configurations:
 
     make setup check
+
+| command | what it runs | run time on 8 cores |
+|---|---|---|
+| make pulse | the pulse bench at tt, extracted core | about 11 minutes |
+| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 37 minutes (all of .ci/run took 2,245 s on a clean clone) |
+| make layout | Magic's device units and the layout script | about 10 seconds |
+| make layout-png | the layout plot in doc/ | a few seconds |
+| make noise-terms | noise by block on the schematic at tt | a few seconds |
+| make fvf-noise | the follower's noise by device at tt | a few seconds |
+| make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
+| make gmid | the gm/ID tables that the first-cut sizes come from, in build/gmid | about a minute |
+| make follower-margin | the loop bench at fs, 1.95 V, 85 C with low R and C, 10 mismatch samples | about 1.5 minutes |
+| make crossings | the short benches and the pulse bench at the seven crossing corners (doc/crossings.md), never run by CI | 1 h 46 min on 2 cores, on a shared machine |
+
+The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse and wake benches stop their clock a few microseconds after ready.
 
 ## Layout of the repository
 
@@ -103,13 +127,14 @@ Set up and run the tests, pytest and then the whole sign-off:
 |---|---|
 | spice/ | the blocks and the top level |
 | rtl/ | the sequencer |
-| benches/ | one ngspice deck for each bench of the sign-off; benches/blocks/ holds block characterisation decks with ideal bias |
+| benches/ | one ngspice deck for each bench of the sign-off, and the configurations of the crossings and of the follower's margin probe; benches/blocks/ holds block characterisation decks with ideal bias |
 | scripts/ | gm/ID sweeps, sequencer synthesis and netlisting, noise post-processing, plotting |
 | visnel/ | the noise integrator used by the noise bench |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest cases for the project's own measurement code |
-| doc/ | noise budget, design review, design failures, plots |
+| layout/ | the layout script of the drawn core, its Magic device units and the plot script |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | pytest cases for the project's own measurement code, and the planted faults in tests/faults/ |
+| doc/ | noise budget, design review, design failures, crossings, plots |
 
 ![pulse bench at tt](doc/pulse_tt.png)
 
-The plot is the pulse bench at tt from the schematic: en rises at 5 us, ready at 17.3 us, the ambient level is sampled from 30 to 34 us and the LED pulse from 52 to 56 us.
+The plot is the pulse bench at tt on the extracted core (`make pulse`, 2026-12-25). en rises 20 ns after the clock edge at 5 us and ready follows 12.23 us later. The LED pulse lasts from 40 to 60 us over 1 uA of ambient light. The ADC samples the ambient level from 30 to 34 us and the pulse from 52 to 56 us, inside the LED pulse, and the gain is the difference of the two samples over the 2 uA step.
