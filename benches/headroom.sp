@@ -26,7 +26,8 @@ xh vdda 0 vddd iin tia_out out bias_level amp_level track_level short_level held
 * OTA REPLICAS
 * Extraction renumbers the OTA's devices, so each one is copied onto a kit
 * device of the same type and size whose terminals follow the real nets through
-* unity-gain sources, and the copy is probed. Sizes are those of the OTA's netlist.
+* unity-gain sources, and the copy is probed. Sizes are those of the OTA's
+* netlist, which tests/test_headroom_replicas.py holds them to.
 * A copy draws its own mismatch, which moves its Vdsat by a few mV in a sample.
 * The extracted core names its inner nets xota_tail where the schematic has
 * xota.tail, and the sign-off renames a deck's node only where the name starts

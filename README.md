@@ -32,14 +32,6 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 
 The whole macro draws 119.4 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
 
-## Drawn core
-
-visnel_tia is the OTA with Rf, Cf and the reset path, drawn by one gdstk script (layout/visnel_tia.py) from unit devices that Magic's generators draw (layout/units.tcl). The input pair is a common-centroid array of two rows, A B B A over B A A B in units of eight fingers, with a dummy finger at each end. The NMOS mirror is interdigitated with end dummies, the tail, the second-stage load and the reference diode are matched 4/2 fingers in one row, Rf and the reset resistor are res_high_po strips side by side between two dummy strips, and Cf, Cc and the 2 pF hold capacitor are MIM arrays. Every net runs on its own metal3 trunk at the left edge, and every port is labelled there.
-
-The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), with 1,587 fF of extracted wiring capacitance. It is clean in the kit's KLayout DRC deck and in Magic's full rules, and netgen matches it to spice/visnel_tia.spice. Its bench (benches/tia.sp) drives the extracted core alone behind the 10 pF photodiode, with its reference current from a bench source and tia_out loaded by a 31.8 fF MIM for the follower's measured input capacitance. It gives a -3 dB bandwidth of 270.0 kHz at tt, 217.1 kHz at slow_cold and 347.0 kHz at fast_hot, against at least 100 kHz. The bias block, the follower and the routing between blocks are not drawn, so their wiring stays an estimate.
-
-![layout of visnel_tia](doc/visnel_tia_layout.png)
-
 ## Results
 
 The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from its layout, the bias block, the follower and the sequencer's cells from their schematics), as printed by `signoff run signoff/visnel.toml` in CI (`.ci/run` on a clean clone, 2026-12-25). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The last column is the worst corner of the same benches with every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, same day). The limit column is the specification's. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes), the worst case is given.
@@ -69,6 +61,14 @@ The project's own rows are met at every corner on the extracted core: exactly on
 The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
 
 The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
+
+## Drawn core
+
+visnel_tia is the OTA with Rf, Cf and the reset path, drawn by one gdstk script (layout/visnel_tia.py) from unit devices that Magic's generators draw (layout/units.tcl). The input pair is a common-centroid array of two rows, A B B A over B A A B in units of eight fingers, with a dummy finger at each end. The NMOS mirror is interdigitated with end dummies, the tail, the second-stage load and the reference diode are matched 4/2 fingers in one row, Rf and the reset resistor are res_high_po strips side by side between two dummy strips, and Cf, Cc and the 2 pF hold capacitor are MIM arrays. Every net runs on its own metal3 trunk at the left edge, and every port is labelled there.
+
+The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), with 1,587 fF of extracted wiring capacitance. It is clean in the kit's KLayout DRC deck and in Magic's full rules, and netgen matches it to spice/visnel_tia.spice. Its bench (benches/tia.sp) drives the extracted core alone behind the 10 pF photodiode, with its reference current from a bench source and tia_out loaded by a 31.8 fF MIM for the follower's measured input capacitance. It gives a -3 dB bandwidth of 270.0 kHz at tt, 217.1 kHz at slow_cold and 347.0 kHz at fast_hot, against at least 100 kHz. The bias block, the follower and the routing between blocks are not drawn, so their wiring stays an estimate.
+
+![layout of visnel_tia](doc/visnel_tia_layout.png)
 
 ## Ports
 
