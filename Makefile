@@ -24,6 +24,19 @@ build/seq/visnel_seq.json: rtl/visnel_seq.sv scripts/synth_seq.tcl
 build/seq/visnel_seq.spice: build/seq/visnel_seq.json scripts/seq_spice.py
 	$(PYTHON) scripts/seq_spice.py $< $(HD_SPICE) --out $@
 
+# SEQUENCER BENCH AND RESET TEST, on the RTL and the gate netlist in Icarus
+.PHONY: seqbench seqreset
+seqbench: seq
+	$(PYTHON) scripts/seqbench.py bench
+
+seqreset: seq
+	$(PYTHON) scripts/seqbench.py reset
+
+# SEQUENCER FLOW through the stock OpenROAD flow, in build/seqflow/work
+.PHONY: seqflow
+seqflow:
+	$(PYTHON) scripts/seqflow.py
+
 # GM/ID TABLES
 gmid: build/gmid/.done
 
@@ -104,6 +117,35 @@ crossings: seq layout
 # FOLLOWER MARGIN at its worst probed corner, run by hand and never by CI
 follower-margin: seq layout
 	signoff sim benches/follower_margin.toml loop -j 2 --out build/follower_margin
+
+# DATASHEET CURVES on the extracted core
+.PHONY: ac-plot wake-plot
+ac-plot: layout
+	signoff sim $(CONFIG) ac --corner tt,slow_cold,fast_hot -j 2 --out build/curves/ac
+	$(PYTHON) scripts/plot_ac.py build/curves/ac/spec/ac doc/transimpedance.png \
+		--title "ac bench, tt, slow_cold and fast_hot, extracted core"
+
+wake-plot: seq layout
+	signoff sim $(CONFIG) wake --corner tt -j 1 --out build/curves/wake
+	$(PYTHON) scripts/plot_wake.py build/curves/wake/spec/wake/tt/wake_first.txt doc/wake_tt.png \
+		--title "wake bench, tt, first wake, extracted core"
+
+# NOISE MODEL at the three corners, then its long records and plots
+# The record runs 10,000 LED pulses a corner, drawn from each corner's model.
+.PHONY: model record
+MODEL_RUNS := build/model/sim/spec/model
+model: layout
+	signoff sim $(CONFIG) model -j 3 --out build/model/sim
+	$(PYTHON) scripts/plot_model_noise.py $(MODEL_RUNS)/tt/model_parameters.json doc/noise_terms_tt.png
+
+record: model
+	$(PYTHON) -m visnel.record $(MODEL_RUNS)/tt/model_parameters.json $(MODEL_RUNS)/slow_cold/model_parameters.json \
+		$(MODEL_RUNS)/fast_hot/model_parameters.json --pulses 10000 --png doc/snr.png | tee build/model/record.txt
+
+# UNTRIMMED GAIN over 10 mismatch samples at each corner, run by hand and never by CI
+.PHONY: gain-mismatch
+gain-mismatch: seq layout
+	signoff sim benches/gain_mismatch.toml ac -j 3 --out build/gain_mismatch
 
 clean:
 	rm -rf build

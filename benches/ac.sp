@@ -40,6 +40,9 @@ foreach level 1u 3u
   echo "zt_1k_kohm = $&zt_kohm"
   echo "f3db_khz = $&f3db_khz"
   echo "peaking_db = $&peaking"
+  let zt_curve = zt / 1k
+  set wr_vecnames
+  wrdata transimpedance_{$level}.txt zt_curve
   destroy all
 end
 .endc

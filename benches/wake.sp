@@ -69,5 +69,26 @@ foreach wake 1 2 3
   echo "ready_us = $&ready_us"
   echo "final_v = $&v_final"
 end
+
+* FIRST WAKE WAVEFORM
+* The whole 12 ms record is far too large to keep, and the clock edges alone
+* hold thousands of time points, so the first wake is interpolated linearly
+* onto a 10 ns grid from 1 us before its enable edge to 30 us after it.
+* The comparison is spelled lt because < redirects in a control line.
+let en_first = vecmin(time + (v(en) lt 0.9))
+let window_start = en_first - 1u
+set window_start = "$&window_start"
+set wake_plot = $curplot
+setplot new
+let time = $window_start + 10n * vector(3101)
+settype time time
+setscale time
+set polydegree = 1
+let out = interpolate({$wake_plot}.v(out))
+let en = interpolate({$wake_plot}.v(en))
+let ready = interpolate({$wake_plot}.v(ready))
+set wr_singlescale
+set wr_vecnames
+wrdata wake_first.txt out en ready
 .endc
 .end

@@ -23,8 +23,12 @@ corner is named.
      - vcm is sampled onto a MIM hold capacitor (22 pF since C5) through a
        switch closed only in the bias and reset phases. The held node keeps a
        fixed offset per wake.
-     - The noise bench runs with the switch open (held). The model's
-       per-wake offset term is not built yet and stands in signoff/pending.
+     - The noise bench runs with the switch open (held). The model bench
+       reads each hold capacitor and its gain to out and the output step at
+       release, and the long records carry that offset in both samples of a
+       wake (18.5 uV rms at tt, model). The planted fault
+       vcm_hold_switch_on_enable, a hold switch that never opens, takes the
+       noise row to 1136 pA at tt.
    * - R2
      - 22.5 pC onto 50 pF from a 2 uA branch takes 11 to 13 us, and the
        output is still 60 mV off at 20 us.
@@ -62,7 +66,8 @@ corner is named.
        capacitors, and its sink and load are 1000 um^2 or more.
      - make fvf-noise runs the follower's block .noise with per-device
        contributions, and the noise_terms bench splits the whole core's
-       noise by block.
+       noise by block. The model bench takes the follower's term from the
+       follower's own .noise run with its lines held.
    * - R6
      - pfet_01v8 needs Vsg near 1.05 V at slow_cold, so with an NMOS-diode
        vcm the follower's output rose above a 1.7 V supply.
@@ -78,15 +83,16 @@ corner is named.
        model row. Both figures are the review's hand estimates, since no
        model had been built.
      - moderate
-     - The model is to take the held-bias and follower lines from block
-       runs at the same corner.
-     - Not built yet. The model and its model_noise row stand in
-       signoff/pending.
+     - The model takes the held vcm line and the follower from their own
+       block .noise runs at the same corner, and the OTA's pair and mirror
+       from replica runs on the core's operating point.
+     - The model bench and its model_noise row: the model is within 0.06 dB
+       of the transistors at every corner on the extracted core.
    * - R8
      - nfet_01v8 needs about five times the PMOS area for the same flicker,
        and the budget's first column did not add up.
      - moderate
-     - The OTA's NMOS mirror is W/L = 12/12 in strong inversion, and the
+     - The OTA's NMOS mirror is W/L = 24/12 in strong inversion, and the
        budget was recomputed.
      - The noise budget note compares each term with the noise_terms bench
        at tt.

@@ -18,7 +18,7 @@ module visnel_seq #(
 
     // PHASES
     // Each phase is the set of output flags that it drives, so every output
-    // comes straight from a flip-flop and never glitches while the phase
+    // is a flip-flop or its inverse and never glitches while the phase
     // changes.
     typedef enum logic [4:0] {
         IDLE   = 5'b00000,

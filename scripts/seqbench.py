@@ -1,0 +1,169 @@
+#!/usr/bin/env python3
+"""Run the sequencer's self-checking bench or its reset test in Icarus, on the RTL and the gate netlist."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "visnel_seq.sv"
+NETLIST = ROOT / "build" / "seq" / "visnel_seq.v"
+TESTBENCHES = {
+    "bench": ROOT / "benches" / "seq" / "visnel_seq_tb.sv",
+    "reset": ROOT / "benches" / "seq" / "visnel_seq_reset_tb.sv",
+}
+OUTPUTS = 5
+TIMEOUT_S = 300
+SHOWN_LINES = 10
+
+# CELL MODELS
+# FUNCTIONAL picks the kit's functional models over its timing models, and
+# USE_POWER_PINS stays undefined because the netlist has no supply pins.
+# UNIT_DELAY gives each flip-flop 1 ns from clock or reset to Q. The latch and
+# the gates have no delay in these models.
+CELL_FOLDER = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
+CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
+
+BENCH_SUMMARY = re.compile(r"SEQBENCH wakes (\d+) checks (\d+) failures (\d+)")
+RESET_SUMMARY = re.compile(r"SEQRESET outputs (\d+) unknown (\d+) start_unknown (\d+)")
+
+
+class SeqBenchError(Exception):
+    pass
+
+
+# SUMMARY LINES
+def summary_line(text, tag):
+    lines = [line.strip() for line in text.splitlines() if line.startswith(tag)]
+    if not lines:
+        raise SeqBenchError(f"no {tag} summary line, so the run did not finish")
+    if len(lines) > 1:
+        raise SeqBenchError(f"{len(lines)} {tag} summary lines, expected one")
+    return lines[0]
+
+
+def read_bench(text):
+    line = summary_line(text, "SEQBENCH")
+    match = BENCH_SUMMARY.fullmatch(line)
+    if not match:
+        raise SeqBenchError(f"garbled summary line: {line!r}")
+    wakes, checks, failures = (int(group) for group in match.groups())
+    failed = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    if len(failed) != failures:
+        raise SeqBenchError(f"the summary counts {failures} failures but the run printed {len(failed)}")
+    if wakes == 0 or checks == 0:
+        raise SeqBenchError(f"the run made {wakes} wakes and {checks} checks")
+    return {"wakes": wakes, "checks": checks, "failures": failures, "lines": failed}
+
+
+def read_reset(text):
+    line = summary_line(text, "SEQRESET")
+    match = RESET_SUMMARY.fullmatch(line)
+    if not match:
+        raise SeqBenchError(f"garbled summary line: {line!r}")
+    outputs, unknown, start_unknown = (int(group) for group in match.groups())
+    if outputs != OUTPUTS:
+        raise SeqBenchError(f"the run watched {outputs} outputs, the sequencer has {OUTPUTS}")
+    named = [line for line in text.splitlines() if line.startswith("UNKNOWN ")]
+    if len(named) != unknown:
+        raise SeqBenchError(f"the summary counts {unknown} unknown outputs but the run named {len(named)}")
+    if unknown > outputs:
+        raise SeqBenchError(f"{unknown} unknown outputs out of {outputs}")
+    # An output already known before reset means something set the state, so
+    # the run would not show what reset alone does.
+    if start_unknown != outputs:
+        raise SeqBenchError(f"only {start_unknown} of {outputs} outputs were unknown before reset")
+    return {"unknown": unknown, "lines": named}
+
+
+# SIMULATION
+def run(command, log, timeout=TIMEOUT_S):
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SeqBenchError(f"{command[0]} ran past {timeout} s")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SeqBenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def simulate(mode, design, netlist, folder):
+    name = "netlist" if netlist else "rtl"
+    image = folder / f"{name}_{mode}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image)]
+    if netlist:
+        command += ["-DNETLIST", *CELL_DEFINES]
+    command += [str(TESTBENCHES[mode]), str(design)]
+    if netlist:
+        command += [str(CELL_FOLDER / cell) for cell in CELL_FILES]
+    run(command, folder / f"{name}_{mode}_compile.log")
+    return run(["vvp", "-n", str(image)], folder / f"{name}_{mode}.log")
+
+
+def check_inputs(rtl, with_netlist):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SeqBenchError(f"{tool} is not on PATH")
+    for path in (rtl, *TESTBENCHES.values()):
+        if not path.is_file():
+            raise SeqBenchError(f"{path} is missing")
+    if not with_netlist:
+        return
+    if not NETLIST.is_file():
+        raise SeqBenchError(f"{NETLIST} is missing, so run make seq first")
+    if NETLIST.stat().st_mtime < rtl.stat().st_mtime:
+        raise SeqBenchError(f"{NETLIST} is older than {rtl}, so run make seq first")
+    for cell in CELL_FILES:
+        if not (CELL_FOLDER / cell).is_file():
+            raise SeqBenchError(f"the kit's cell model {CELL_FOLDER / cell} is missing (is PDK_ROOT set?)")
+
+
+def show(name, lines, log):
+    for line in lines[:SHOWN_LINES]:
+        print(f"{name}: {line}")
+    if len(lines) > SHOWN_LINES:
+        print(f"{name}: {len(lines) - SHOWN_LINES} more in {log}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=sorted(TESTBENCHES))
+    parser.add_argument("--rtl", type=Path, default=RTL, help="sequencer source (default: rtl/visnel_seq.sv)")
+    parser.add_argument("--rtl-only", action="store_true", help="leave out the gate netlist")
+    parser.add_argument("--out", type=Path, help="run folder (default: $SIGNOFF_DIR, else build/seqbench/MODE)")
+    options = parser.parse_args(argv)
+
+    folder = options.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seqbench" / options.mode)
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = options.rtl.resolve()
+    reader = read_bench if options.mode == "bench" else read_reset
+    key = "failures" if options.mode == "bench" else "unknown"
+    figure = "failures" if options.mode == "bench" else "unknown_outputs"
+
+    try:
+        check_inputs(rtl, not options.rtl_only)
+        results = {"rtl": reader(simulate(options.mode, rtl, False, folder))}
+        if not options.rtl_only:
+            results["netlist"] = reader(simulate(options.mode, NETLIST, True, folder))
+    except SeqBenchError as error:
+        sys.exit(f"error: {error}")
+
+    for name, result in results.items():
+        show(name, result["lines"], folder / f"{name}_{options.mode}.log")
+    if options.rtl_only:
+        print("netlist: not simulated (--rtl-only)")
+    for name, result in results.items():
+        if options.mode == "bench":
+            print(f"{name}_checks = {result['checks']}")
+        print(f"{name}_{figure} = {result[key]}")
+    print(f"{figure} = {sum(result[key] for result in results.values())}")
+
+
+if __name__ == "__main__":
+    main()

@@ -53,12 +53,17 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 | 83.4 at fast_hot |
 | follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 | 53.5 at fast_hot |
 | reference start-up from the enable edge (us) | startup | at most 10 | 0.90 | 1.07 | 0.76 | 1.07 at slow_cold |
-| model against transistors, noise (dB) | model | at most 1.5 | not built | | | |
-| sequencer bench, reset test, flow and slack | | | not built | | | |
+| model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 | |
+| sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | | |
+| sequencer outputs unknown after reset | seqreset | 0 | 0 | | | |
+| sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
+| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast | | | |
 
 The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
 
 The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
+
+The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 61.0 dB on average at tt and 58.6 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md.
 
 The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 
@@ -96,7 +101,7 @@ When en falls every enable falls at once, fb_short closes and every flip-flop is
 
 ## Tools
 
-The project needs ngspice, Yosys with read_slang, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy, matplotlib, gdstk and pytest, and the sign-off command `signoff`. Every deck runs through signoff, which builds the corner's model includes, simulates the extracted netlist of the drawn core and the schematics of the other blocks, runs the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice, Yosys with read_slang, Icarus Verilog, Magic, Netgen and KLayout, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, Python 3 with numpy, matplotlib, gdstk and pytest, and the sign-off command `signoff`. Every deck runs through signoff, which builds the corner's model includes, simulates the extracted netlist of the drawn core and the schematics of the other blocks, runs the benches at every corner and mismatch sample, and holds each figure to the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Set up and run the main job, one LED pulse through the whole macro at tt on the extracted core (the plot lands in build/pulse_tt.png):
 
@@ -112,6 +117,12 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 37 minutes (all of .ci/run took 2,245 s on a clean clone) |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
+| make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |
+| make record | the model bench, then 10,000 LED pulses a corner drawn from the model, and the SNR plot in doc/ | about 2 minutes |
+| make seqbench, make seqreset | the sequencer's testbench and reset test in Icarus, RTL and gate netlist | seconds |
+| make seqflow | the sequencer through the stock OpenROAD flow, in build/seqflow/work | about 2.5 minutes |
+| make gain-mismatch | the ac bench over 10 mismatch samples at each corner | about a minute |
+| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 30 minutes |
 | make noise-terms | noise by block on the schematic at tt | a few seconds |
 | make fvf-noise | the follower's noise by device at tt | a few seconds |
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
@@ -127,13 +138,14 @@ The whole-circuit decks spend most of their time on the bench clock's edges, abo
 |---|---|
 | spice/ | the blocks and the top level |
 | rtl/ | the sequencer |
-| benches/ | one ngspice deck for each bench of the sign-off, and the configurations of the crossings and of the follower's margin probe; benches/blocks/ holds block characterisation decks with ideal bias |
-| scripts/ | gm/ID sweeps, sequencer synthesis and netlisting, noise post-processing, plotting |
-| visnel/ | the noise integrator used by the noise bench |
+| flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
+| benches/ | one ngspice deck for each bench of the sign-off, and the configurations of the crossings, the follower's margin probe and the gain over mismatch; benches/blocks/ holds block characterisation decks with ideal bias, benches/model/ the noise model's block runs, and benches/seq/ the sequencer's testbenches |
+| scripts/ | gm/ID sweeps, sequencer synthesis, netlisting, testbench and flow runners, noise post-processing, plotting |
+| visnel/ | the noise integrator used by the noise bench, the noise model, its bench and its long records |
 | layout/ | the layout script of the drawn core, its Magic device units and the plot script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest cases for the project's own measurement code, and the planted faults in tests/faults/ |
-| doc/ | noise budget, design review, design failures, crossings, plots |
+| doc/ | datasheet, noise budget, noise model, design review, design failures, crossings, plots |
 
 ![pulse bench at tt](doc/pulse_tt.png)
 

@@ -29,9 +29,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 ## Sequencer
 
-- **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. The gate netlist has not been run in Icarus. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge.
+- **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
 - **Weak clock driver.** ABC drove the gated clock of every flip-flop from an and2_0. The synthesis script upsizes that gate to and2_4.
-- **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output comes straight from a flip-flop.
+- **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output is a flip-flop or its inverse.
 - **A stopped clock in sleep would have skipped the next wake-up.** en falling only gated the outputs, and the state returned to IDLE a few clocks later. With the clock stopped first, the next wake found the state still READY and released the amplifier at once. en low now clears every flip-flop asynchronously.
 
 ## Drawn core
@@ -44,3 +44,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The wake bench ran out of its 45 minutes on the extracted core at tt.** ngspice takes about 100 time steps for each cycle of the bench clock, because every 5 ns edge is resolved at the tolerances that the kit's flip-flops need, so the whole-circuit decks spend most of their time on clock cycles that change nothing after ready. A 12 us slice of the pulse deck took 390 s on the extracted core against 296 s on the schematic. The bench clock now runs in bursts that end a few microseconds after ready (64 cycles a wake in the wake bench, 80 cycles in the pulse bench). The current bench stops its clock only between ready and 1 us before en falls, because its power-down figure must include the clock gate's input toggling in sleep, and its active figure is vdda's alone. The decks use the KLU solver, which gave the same waveforms to within 1 uV in 21% less time. At tt on the extracted core the pulse bench now takes 10 minutes (30 before) and the current bench 14 minutes (31 before) with the same figures, and the time-outs are 90 minutes for the wake and current benches and 60 for the pulse bench.
 - **Headroom copies of the OTA out of date.** The headroom bench reads the extracted OTA through kit copies of its devices, and the mirror's copies were still W/L = 12/12 after the OTA's mirror went to 24/12, so the bench read a device that no longer existed. The copies were resized, and a test now compares each copy with its device in the OTA's netlist.
+
+## Noise model
+
+- **The input capacitance read as 16.0 pF at low frequency and 17.0 pF above 100 kHz.** The first block run forced iin and tia_out, so the OTA's output was held at AC ground and its first stage swung about 300 times the input. The extracted wiring between iin and the first stage's output (about 5 fF) then appeared as a negative capacitance and, above the first stage's pole, as a conductance. In the closed loop that node barely moves. The capacitance is now the ratio of the closed loop's gain from vcm to its gain from the photocurrent, which reads a flat 16.35 pF at tt.
+- **A .noise run of the block deck stopped with "Too many iterations without convergence".** The held vcm run came after several ac runs, and its own operating point no longer converged. It runs first, straight after the operating point.
+- **The first long record gave 577 uV of OTA noise at tt.** It referred the OTA's voltage noise to iin through the in-band admittance and then to out through the transimpedance. That product grows without bound above the loop's crossover, where the measured gains no longer match the in-band form. Each term now reaches the sampling capacitor through its own measured transfer, the gain from vcm for a voltage at the OTA input, which gives 79.8 uV.
+- **The 1 MHz supply ripple cancelled exactly.** 1 MHz has a whole number of cycles in the 22 us between the ambient and LED samples. The default ripple is now at 1.2 MHz, and the model note says which frequencies cancel.
+- **The first circuit fault planned for the model was not caught.** M1 of the follower drawn as a pfet_01v8 crashed the headroom bench, which probes M1 by its model name, and moved the model's follower term by 0.04 pA. The fault kept is the vcm hold switch driven from the block's enable, which the noise row catches and the model's held vcm term follows.

@@ -1,0 +1,150 @@
+# Visnel photodiode front end, datasheet
+
+Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within 20 us. The macro is analog from end to end and has no trim.
+
+```
+                         Rf 100k || Cf 5.9p
+                   +------/\/\/---||------+
+                   |  reset: NMOS + 50k   |
+  photodiode  iin  |   +---o/ o-/\/\-+    |  tia_out      +-------------+   out
+  10p || 1G  ------+---+-------------+-(-)|---------+---->| folded PMOS |------> ADC 2 pF
+                                     OTA  |               |     FVF     |
+                  vcm_hold ---------(+)   |               +-------------+
+                      |  hold switch + boost                    ^ held lines
+  +-------------------+---------------------+     +--------------------------+
+  | beta multiplier, start-up, vcm = PTAT   |<----| sequencer (vddd, clk)    |<-- en, rst_n
+  | I R, bias currents to OTA and FVF       |     | en_bias en_amp fb_short  |--> ready
+  +-----------------------------------------+     | vcm_track                |
+                                                  +--------------------------+
+```
+
+The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vcm, about 0.3 V. The photocurrent flows through Rf, so tia_out = vcm + Iph Rf and rises with light. A folded PMOS flipped-voltage follower buffers tia_out onto the ADC's sampling capacitor. The beta-multiplier reference makes every bias current and vcm, and vcm and the follower's and OTA's bias lines are sampled onto hold capacitors at the end of each wake, so the reference's noise does not reach the signal while the macro measures.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdda, vssa | supply | analog supply and ground |
+| vddd | supply | sequencer supply and the level of every enable line |
+| iin | analog in | photodiode cathode, anode on the substrate |
+| out | analog out | follower output to the ADC's sampling switch and 2 pF |
+| en | digital in | wake request, asynchronous to clk, active high |
+| clk | digital in | 4 MHz clock, needed only from the enable edge until ready |
+| rst_n | digital in | asynchronous reset, active low |
+| ready | digital out | asserted a fixed count of clocks after the wake request is synchronised |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| vdda and vddd | 1.7 to 1.95 V |
+| temperature | -20 to 85 C |
+| photodiode | 10 pF with 1 GOhm or more in shunt |
+| photocurrent | up to 1 uA ambient and 2 uA LED, 3 uA full scale |
+| load on out | the ADC's sampling switch and 2 pF |
+| clock | 4 MHz, from the enable edge until ready |
+
+The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (ss hot, ff cold, low supply with fast devices and others, doc/crossings.md) meet every binding row.
+
+## Wake sequence
+
+| phase | clocks at 4 MHz | what happens |
+|---|---|---|
+| synchronise en | 2 to 3 | every output low, fb_short high |
+| bias | 12 | en_bias and vcm_track high: the reference starts, a boost branch charges the vcm hold capacitor, the follower's lines track |
+| reset | 16 | en_amp high as well: the OTA drives iin to vcm through the 50 kOhm reset path, and its bias line tracks |
+| settle | 18 | vcm_track and fb_short low: every line is held, and out moves to its level with tau = Rf Cf of 0.6 us |
+| ready | | ready high and the sequencer stops its own clock |
+
+The output is within 3 mV of its final value 9.58 us after the enable edge at tt and 10.08 us at slow_cold, the worst of three wakes (from discharged holds, after 1.25 ms and after 10 ms of sleep), with the enable edge just after a clock edge. ready rises 12.2 us after the enable edge, so a sample taken after ready has settled. out is not valid before ready: in the reset phase it swings as high as 1.35 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+
+The plot is the first wake of the wake bench at tt on the extracted core (`make wake-plot`, 2026-12-25).
+
+![wake at tt](wake_tt.png)
+
+## Results
+
+Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run.
+
+| row | limit | tt | worst, corner | source |
+|---|---|---|---|---|
+| transimpedance at 1 kHz | 75 to 125 kOhm | 99.1 | 88.5, fast_hot | extracted, ac bench |
+| -3 dB bandwidth | at least 100 kHz | 270.5 | 219.6, slow_cold | extracted, ac bench |
+| peaking | at most 1 dB | 0.0 | 0.0 | extracted, ac bench |
+| input noise, 100 Hz to 100 kHz | at most 250 pA | 148.5 | 169.1, fast_hot | extracted, .noise |
+| vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.6, slow_cold | extracted, psrr bench |
+| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.4 worst | | extracted, psrr bench |
+| vdda to out at 1 MHz | at most -20 dB | -58.0 | -53.5, fast_hot | extracted, psrr bench |
+| wake to within 3 mV | at most 20 us | 9.58 | 10.08, slow_cold | extracted, wake bench, whole circuit |
+| active current from vdda | at most 150 uA at tt | 119.4 | | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 28.1 | 41.0, fast_hot | extracted, current bench |
+| LED pulse gain through the macro, tt | 75 to 125 kOhm | 99.2 | | extracted, pulse bench, whole circuit |
+| LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
+| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.2, slow_cold | extracted, headroom bench |
+| transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
+| follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
+| reference start-up | at most 10 us | 0.90 | 1.07, slow_cold | extracted, startup bench |
+| model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
+| sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
+| sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
+| sequencer flow violations | 0 | 0 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.63 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, fast corner, 5% derate | at least 0 ns | 0.16 | | stock OpenROAD flow on sky130hd |
+
+The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 0.83 us at fast devices, 1.95 V and -20 C.
+
+The reflective-sensing gain setting of the specification is not built, so the macro has one gain.
+
+## Stretch rows
+
+| row | stretch | worst, corner | status |
+|---|---|---|---|
+| input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at the crossing of ss, 1.7 V, 85 C with low R and C (171.6 pA) |
+| wake | at most 10 us | 10.08, slow_cold | missed by 0.08 us at slow_cold (9.98 on the schematic) |
+
+## Untrimmed errors
+
+No trim exists, so every error below stands as the macro is built.
+
+| error | value | source |
+|---|---|---|
+| transimpedance over corners | 88.5 to 108.8 kOhm, 99.1 at tt | extracted, ac bench in CI |
+| transimpedance over mismatch | sigma 0.20 kOhm at tt, 0.22 at slow_cold, 0.24 at fast_hot; 88.2 to 109.0 kOhm over 10 samples at each corner | extracted, `make gain-mismatch` |
+| output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.722 V at fast_hot | extracted, model bench's operating point |
+| vcm | 0.301 V at tt, 0.258 V at slow_cold, 0.355 V at fast_hot | extracted, model bench's operating point |
+| output step at release, the same every wake | -259 uV at tt, -213 uV at slow_cold, -497 uV at fast_hot | extracted, model bench's release run |
+| output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model |
+
+The transimpedance tracks the res_high_po sheet resistance, so the gain over corners is that of Rf. The output level at zero light follows vcm, which is PTAT, plus the follower's Vsg. The release step and the sampled offset are the same in the ambient and LED samples of one wake and cancel in their difference.
+
+## Noise and per-pulse SNR
+
+Rf's 4kT/R carries 75% of the noise power at tt. The model splits the rest between the OTA's flicker, its channel noise and the follower (doc/model.md).
+
+![noise by term at tt](noise_terms_tt.png)
+
+Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 61.0 dB on average at tt and 58.6 dB at fast_hot, and all but 0.1% of pulses beat 51.3 dB at tt and 48.7 dB at fast_hot (`make record`, 2026-12-25). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The vddd ripple at 1.2 MHz takes the largest share (28 to 46% of the error power), because the enable lines sit at vddd beside the held lines. vdda reaches out at -52.6 dB or less, and vddd at -61.7 dB or less, up to 1.2 MHz.
+
+![per-pulse SNR](snr.png)
+
+## Transimpedance
+
+The transimpedance against frequency at 1 uA of ambient light and at the 3 uA full scale, from the ac bench on the extracted core (`make ac-plot`, 2026-12-25). The response is set by Rf Cf and does not peak at any corner.
+
+![transimpedance against frequency](transimpedance.png)
+
+## Area
+
+| block | area (um^2) | source |
+|---|---|---|
+| visnel_tia, OTA with Rf, Cf and the reset path | 32,880 | drawn, lvs figure of `signoff run signoff/visnel_tia.toml` |
+| bias block with its 22 pF vcm hold capacitor | about 45,000 | estimate, not drawn |
+| follower with its hold and compensation capacitors | about 49,000 | estimate, not drawn |
+| sequencer | 2,450 | die of the stock OpenROAD flow's placed and routed block (`make seqflow`) |
+| whole macro | about 130,000 before top-level routing | sum of the above |
+
+The two estimates scale each block's gate, MIM and resistor area by the ratio that the drawn core reached (32,880 um^2 drawn over 8,890 um^2 of devices, 3.7).
+
+## What is not drawn
+
+The bias block, the follower and the routing between the blocks are simulated from their schematics with estimated wire loads. The sequencer's placed and routed block is not joined to the analog blocks, and the whole-circuit benches simulate its Yosys netlist with the kit's cell netlists. There is no top-level layout, so no figure here comes from an extracted whole macro.
