@@ -109,7 +109,11 @@ def test_reset_state_known_before_reset_fails():
 
 # RUNS
 def test_reset_test_catches_unreset_ready(tmp_path):
-    result = run_script("reset", "--rtl", str(CASES / "seq_ready_unreset.sv"), "--rtl-only", out=tmp_path)
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(ROOT / "rtl" / "visnel_seq.sv", tmp_path / "rtl")
+    with (CASES / "seq_ready_unreset.patch").open() as patch:
+        subprocess.run(["patch", "-p1", "-d", str(tmp_path)], stdin=patch, check=True, capture_output=True)
+    result = run_script("reset", "--rtl", str(tmp_path / "rtl" / "visnel_seq.sv"), "--rtl-only", out=tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures(result.stdout)["unknown_outputs"] == 1
     assert "rtl: UNKNOWN ready is x" in result.stdout

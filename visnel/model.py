@@ -188,6 +188,12 @@ def interpolate_density(table, frequency):
     return np.interp(np.log(frequency), np.log(table[:, 0]), table[:, 1] ** 2)
 
 
+def offset_sigma(p):
+    """rms of the output offset that the hold capacitors sample at each release, V."""
+    return math.sqrt(sum(gain ** 2 * BOLTZMANN * p.kelvin / capacitance
+                         for capacitance, gain in p.held_lines.values()))
+
+
 # TERMS
 
 def admittance_squared(p, frequency):

@@ -14,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from visnel.model import (BOLTZMANN, TERMS, DeviceNoise, ModelError, Parameters, error_db, fit_device_noise,
-                          integrated_noise, read_figures, read_log, read_table, transistor_noise)
+from visnel.model import (TERMS, ModelError, Parameters, error_db, fit_device_noise, integrated_noise, offset_sigma,
+                          read_figures, read_log, read_table, transistor_noise)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -133,7 +133,6 @@ def nearest(table, frequency):
 
 def collect(folder, temp_c, corner):
     """Read every block run in the folder into the model's parameters."""
-    core = read_figures(read_log(folder / "core.log"), OPERATING_POINT, "core deck")
     names = [f"rep_{key}_{part}" for key in REPLICAS for part in ("id", "gds")]
     names += ["diode_g", "held_vcm_c"] + [f"held_{line}_{part}" for line in HELD_LINES for part in ("c", "gain")]
     blocks = read_figures(read_log(folder / "blocks.log"), names, "blocks deck")
@@ -188,13 +187,7 @@ def collect(folder, temp_c, corner):
         supply_vddd=read_table(folder / "supply_vddd.txt", 2).tolist(),
         held_lines=held,
         release_step=release["release_out_step"],
-    ), core
-
-
-def offset_sigma(p):
-    """rms of the output offset that the hold capacitors sample at each release, V."""
-    return math.sqrt(sum(gain ** 2 * BOLTZMANN * p.kelvin / capacitance
-                         for capacitance, gain in p.held_lines.values()))
+    )
 
 
 # MAIN
@@ -209,7 +202,7 @@ def run(values):
     (folder / "replicas.spice").write_text(replica_lines(OTA_NETLIST.read_text()))
     run_deck(folder, "blocks.sp")
     run_deck(folder, "release.sp")
-    parameters, _ = collect(folder, temp_c, values["SIGNOFF_CORNER"])
+    parameters = collect(folder, temp_c, values["SIGNOFF_CORNER"])
     parameters.to_json(folder / "model_parameters.json")
     return parameters
 

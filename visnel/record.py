@@ -8,13 +8,11 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
-from visnel.model import (BOLTZMANN, CHARGE, ModelError, Parameters, interpolate_density, ota_voltage_flicker,
-                          ota_voltage_thermal, rf_term, shunt_term)
-from visnel.model_bench import offset_sigma
+from visnel.model import (BOLTZMANN, CHARGE, ModelError, Parameters, interpolate_density, offset_sigma,
+                          ota_voltage_flicker, ota_voltage_thermal, rf_term, shunt_term)
 
 # SAMPLE TIMES
 # As the pulse bench takes them: the ambient sample ends at 34 us and the LED

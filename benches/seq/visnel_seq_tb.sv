@@ -229,6 +229,26 @@ module visnel_seq_tb;
         sleep_clocks(3);
     endtask
 
+    // A wake into READY, then a sleep with the bench clock stopped at either
+    // level and a new request before it restarts
+    task automatic stopped_clock_wake(input bit stop_low, input string level, input real fall_ns);
+        wake_at(60.0, {"clock stopped ", level, " while asleep"});
+        repeat (WAKE_CYCLES + 6) @(posedge clk);
+        if (stop_low) @(negedge clk);
+        #10;
+        clock_run = 1'b0;
+        #300;
+        fall("en", "READY");
+        #2000;
+        wake_number++;
+        wake_label = {"request while the clock is stopped ", level};
+        en = 1'b1;
+        #1000;
+        clock_run = 1'b1;
+        fall_after(WAKE_CYCLES + 6, fall_ns, "READY");
+        sleep_clocks(3);
+    endtask
+
     // PARAMETERS OF THE RTL
 `ifndef NETLIST
     initial begin
@@ -319,38 +339,9 @@ module visnel_seq_tb;
         fall_after(WAKE_CYCLES + 6, 170.0, "READY");
         sleep_clocks(3);
 
-        // sleep with the bench clock stopped high, request while stopped
-        wake_at(60.0, "clock stopped high while asleep");
-        repeat (WAKE_CYCLES + 6) @(posedge clk);
-        #10;
-        clock_run = 1'b0;
-        #300;
-        fall("en", "READY");
-        #2000;
-        wake_number++;
-        wake_label = "request while the clock is stopped high";
-        en = 1'b1;
-        #1000;
-        clock_run = 1'b1;
-        fall_after(WAKE_CYCLES + 6, 40.0, "READY");
-        sleep_clocks(3);
-
-        // sleep with the bench clock stopped low, request while stopped
-        wake_at(60.0, "clock stopped low while asleep");
-        repeat (WAKE_CYCLES + 6) @(posedge clk);
-        @(negedge clk);
-        #10;
-        clock_run = 1'b0;
-        #300;
-        fall("en", "READY");
-        #2000;
-        wake_number++;
-        wake_label = "request while the clock is stopped low";
-        en = 1'b1;
-        #1000;
-        clock_run = 1'b1;
-        fall_after(WAKE_CYCLES + 6, 170.0, "READY");
-        sleep_clocks(3);
+        // sleep with the bench clock stopped high, then low, request while stopped
+        stopped_clock_wake(1'b0, "high", 40.0);
+        stopped_clock_wake(1'b1, "low", 170.0);
 
         $display("SEQBENCH wakes %0d checks %0d failures %0d", wake_number, checks, failures);
         $finish;

@@ -147,4 +147,4 @@ The two estimates scale each block's gate, MIM and resistor area by the ratio th
 
 ## What is not drawn
 
-The bias block, the follower and the routing between the blocks are simulated from their schematics with estimated wire loads. The sequencer's placed and routed block is not joined to the analog blocks, and the whole-circuit benches simulate its Yosys netlist with the kit's cell netlists. There is no top-level layout, so no figure here comes from an extracted whole macro.
+The bias block, the follower and the routing between the blocks are simulated from their schematics with estimated wire loads. The sequencer's placed and routed block is not joined to the analog blocks, and the whole-circuit benches simulate the project's own Yosys netlist with the kit's cell netlists. The flow synthesises its own netlist, whose clock gate drives the flip-flops from an and2_1 where the project's synthesis upsizes that gate to and2_4, so the flow's slack belongs to the flow's netlist. There is no top-level layout, so no figure here comes from an extracted whole macro.
