@@ -5,7 +5,7 @@ import pytest
 
 from visnel import model, record
 from visnel.model import BOLTZMANN, CHARGE, DeviceNoise, ModelError, Parameters
-from visnel.model_bench import collect, inner_net, replica_lines
+from visnel.model_bench import check_cells, collect, core_cells, inner_net, release_figures, replica_lines
 
 KELVIN = 300.15
 QUIET = 1e-30
@@ -18,7 +18,7 @@ def flat(value, top=1e6, columns=2):
     return [[f, value, 0.0] for f in frequency]
 
 
-def parameters(rf=1e5, white=0.0, gm=1e-3, ctot=0.0, transimpedance=1e5, top=1e6):
+def parameters(rf=1e5, white=0.0, gm=1e-3, ctot=0.0, transimpedance=1e5, top=1e6, reset_step=0.0, release_tau=0.6e-6):
     quiet = DeviceNoise(gm=gm, white=white, flicker=0.0, exponent=1.0)
     return Parameters(
         corner="tt", temp_c=KELVIN - 273.15, rf=rf, cf=1e-18, ctot=ctot, g_shunt=0.0,
@@ -26,8 +26,8 @@ def parameters(rf=1e5, white=0.0, gm=1e-3, ctot=0.0, transimpedance=1e5, top=1e6
         follower=flat(QUIET, top), follower_gain=flat(1.0, top, 3), held_vcm=flat(QUIET, top),
         transistors=flat(1e-12, top), transimpedance=flat(transimpedance, top, 3),
         vcm_transfer=flat(1.0, top, 3), sampling_gain=flat(1.0, top, 3),
-        supply_vdda=flat(1e-3, top), supply_vddd=flat(1e-3, top),
-        held_lines={"vcm": [20e-12, 1.0]}, release_step=-200e-6)
+        supply_vdda=flat(1e-3, top, 3), supply_vddd=flat(1e-3, top, 3),
+        reset_step=reset_step, release_tau=release_tau, held_lines={"vcm": [20e-12, 1.0]}, release_step=-200e-6)
 
 
 # BAND INTEGRATION
@@ -115,6 +115,110 @@ def test_ripple_difference_follows_the_supply_gain():
     assert math.sqrt(np.mean(result.errors["ripple_vdda_1000hz"] ** 2)) == pytest.approx(expected, rel=0.02)
 
 
+def test_ripple_passes_the_sampling_network():
+    # A sampling transfer of 0.5 at the ripple's frequency halves the error.
+    ripple = record.Ripple("vddd", 1.0, 1e3)
+    p = parameters()
+    p.sampling_gain = flat(0.5, 1e6, 3)
+    settings = record.Settings(pulses=20000, ripple=[ripple], offsets=False, release=False, adc_noise=False)
+    result = record.simulate(p, settings)
+    delay = record.LED_SAMPLE - record.AMBIENT_SAMPLE
+    expected = 0.5 * 2 * 1e-3 * abs(math.sin(math.pi * 1e3 * delay)) / math.sqrt(2)
+    assert math.sqrt(np.mean(result.errors["ripple_vddd_1000hz"] ** 2)) == pytest.approx(expected, rel=0.02)
+
+
+def test_ripple_transfer_is_the_product_of_both_transfers():
+    p = parameters()
+    p.supply_vdda = [[f, -1e-3, 2e-3] for f, _ in flat(0.0)]
+    p.sampling_gain = [[f, 0.0, -0.5] for f, _ in flat(0.0)]
+    gain = record.ripple_transfer(p, record.Ripple("vdda", 1.0, 1.2e5))
+    assert gain.real == pytest.approx(1e-3, rel=1e-9)
+    assert gain.imag == pytest.approx(0.5e-3, rel=1e-9)
+
+
+def test_ripple_without_phase_in_the_supply_table_stops_the_record():
+    p = parameters()
+    p.supply_vddd = flat(1e-3)
+    settings = record.Settings(pulses=100, ripple=[record.Ripple("vddd", 0.1, 1.2e6)])
+    with pytest.raises(ModelError, match="real and imaginary"):
+        record.simulate(p, settings)
+
+
+# RESET INJECTION
+
+def settled_injection(step, tau, delay):
+    release = record.ENABLE_EDGE + delay
+    return [step * math.exp(-(sample - release) / tau) for sample in (record.AMBIENT_SAMPLE, record.LED_SAMPLE)]
+
+
+def test_reset_injection_settles_between_the_two_samples():
+    # 20 us keeps a part in each sample, and the LED sample holds less of it.
+    p = parameters(reset_step=200e-6, release_tau=20e-6)
+    settings = record.Settings(pulses=1000, ripple=[], offsets=False, adc_noise=False)
+    result = record.simulate(p, settings)
+    ambient, led = settled_injection(200e-6, 20e-6, record.RELEASE_DELAY)
+    assert led - ambient < 0
+    assert np.all(result.errors["reset_injection"] == pytest.approx(led - ambient, rel=1e-9))
+
+
+def test_release_delay_sets_the_injection_left():
+    p = parameters(reset_step=-200e-6, release_tau=20e-6)
+    settings = record.Settings(pulses=100, ripple=[], offsets=False, adc_noise=False, release_delay=5e-6)
+    result = record.simulate(p, settings)
+    ambient, led = settled_injection(-200e-6, 20e-6, 5e-6)
+    assert result.errors["reset_injection"][0] == pytest.approx(led - ambient, rel=1e-9)
+
+
+def test_sample_before_the_release_stops_the_record():
+    settings = record.Settings(pulses=100, ripple=[], release_delay=40e-6)
+    with pytest.raises(ModelError, match="before the release"):
+        record.simulate(parameters(), settings)
+
+
+def release_log(tau=0.6e-6, injection=180e-6, before=-20e-6, out_step=-250e-6, late_scale=1.0):
+    lines = {"release_out_step": out_step, "release_reset_before": before}
+    for time in (1, 2, 3):
+        lines[f"release_settle_{time}us"] = -65e-3 * math.exp(-time * 1e-6 / tau)
+    for name, time, scale in [("0p5", 0.5e-6, 1.0), ("1", 1e-6, late_scale)]:
+        lines[f"release_reset_{name}us"] = scale * (injection + before) * math.exp(-time / tau)
+    return "".join(f"{name} = {value:.9g}\n" for name, value in lines.items())
+
+
+def test_release_figures_give_the_injection_and_the_loop_settling():
+    figures = release_figures(release_log())
+    assert figures["release_tau"] == pytest.approx(0.6e-6, rel=1e-6)
+    assert figures["reset_step"] == pytest.approx(180e-6, rel=1e-6)
+    assert figures["release_step"] == pytest.approx(-250e-6)
+    assert release_figures(release_log(injection=-90e-6))["reset_step"] == pytest.approx(-90e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("release_reset_1us", "release_reset_2us"), "release_reset_1us"),
+    (lambda text: text.replace("release_settle_2us = ", "release_settle_2us = nan "), "non-finite"),
+    (lambda text: text.replace("release_settle_3us = ", "release_settle_3us = x"), "unreadable"),
+    (lambda text: text.replace("release_settle_3us = -", "release_settle_3us = "), "changes sign"),
+])
+def test_missing_or_garbled_release_figures_stop_the_model(change, message):
+    with pytest.raises(ModelError, match=message):
+        release_figures(change(release_log()))
+
+
+def test_injection_that_outlasts_the_loop_stops_the_model():
+    # Twice what the loop's settling leaves at 1 us.
+    with pytest.raises(ModelError, match="does not settle"):
+        release_figures(release_log(late_scale=2.0))
+
+
+def test_parameters_without_the_reset_injection_stop_the_record(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    parameters().to_json(path)
+    assert Parameters.from_json(path).release_tau == pytest.approx(0.6e-6)
+    text = path.read_text().replace('"reset_step"', '"reset_stop"')
+    path.write_text(text)
+    with pytest.raises(ModelError, match="garbled"):
+        Parameters.from_json(path)
+
+
 def fixed_record(corner, errors):
     samples = np.zeros(len(errors))
     return record.Record(corner, 0.2, {"noise": np.array(errors)}, samples, samples)
@@ -194,6 +298,30 @@ def test_replicas_copy_the_ota_devices_onto_their_levels():
         replica_lines(ota.replace("xmirror first", "xother first"))
     with pytest.raises(ModelError, match="no level"):
         replica_lines(ota.replace("xinp first inp", "xinp other inp"))
+
+
+TOP = """.subckt visnel_core vdda vssa iin tia_out out en_bias vcm_track en_amp fb_short
+xbias vdda vssa en_bias vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn visnel_bias
+xlevels vdda vssa en_bias en_bias_a visnel_levels
+rstrap ota_out tia_out sky130_fd_pr__res_generic_m1 w=1 l=2
+xcap a b sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends visnel_core
+.subckt visnel a b
+xcore a b visnel_core
+.ends visnel
+"""
+
+
+def test_cells_of_the_core_come_from_the_netlist():
+    assert core_cells(TOP) == {"visnel_bias", "visnel_levels"}
+    check_cells(TOP, ".subckt visnel_bias a b\n.ends\n.SUBCKT visnel_levels a b\n.ends\n")
+    with pytest.raises(ModelError, match="visnel_levels"):
+        check_cells(TOP, ".subckt visnel_bias a b\n.ends\n")
+
+
+def test_top_level_cells_are_the_three_blocks():
+    from visnel.model_bench import ROOT
+    assert core_cells((ROOT / "spice/visnel.spice").read_text()) == {"visnel_bias", "visnel_tia", "visnel_fvf"}
 
 
 def test_inner_net_follows_the_netlist_spelling():

@@ -148,8 +148,10 @@ class Parameters:
     transimpedance: list      # [frequency, real, imaginary] out over photocurrent, closed loop
     vcm_transfer: list        # [frequency, real, imaginary] out over vcm, closed loop
     sampling_gain: list       # [frequency, real, imaginary] ADC sample over out, switch closed
-    supply_vdda: list         # [frequency, magnitude] vdda to out
-    supply_vddd: list         # [frequency, magnitude] vddd to out
+    supply_vdda: list         # [frequency, real, imaginary] vdda to out
+    supply_vddd: list         # [frequency, real, imaginary] vddd to out
+    reset_step: float         # out step that the reset switch injects at release, V
+    release_tau: float        # settling time constant of the loop after release, s
     held_lines: dict = field(default_factory=dict)   # name: [capacitance F, gain to out]
     release_step: float = 0.0  # out step as the held lines are released, V
 
@@ -192,6 +194,16 @@ def offset_sigma(p):
     """rms of the output offset that the hold capacitors sample at each release, V."""
     return math.sqrt(sum(gain ** 2 * BOLTZMANN * p.kelvin / capacitance
                          for capacitance, gain in p.held_lines.values()))
+
+
+def reset_injection(p, time_after_release):
+    """What is left at out of the reset switch's injection, V."""
+    time_after_release = np.asarray(time_after_release, dtype=float)
+    if np.any(time_after_release < 0):
+        raise ModelError("a sample is taken before the release")
+    if not p.release_tau > 0:
+        raise ModelError(f"release settling time constant is {p.release_tau:g} s, not positive")
+    return p.reset_step * np.exp(-time_after_release / p.release_tau)
 
 
 # TERMS

@@ -29,6 +29,8 @@ REPLICA_NETS = {"first": "{op_first}", "mirror": "{op_mirror}", "tail": "{op_tai
 OPERATING_POINT = ["op_iin", "op_tia_out", "op_out", "op_ota_out", "op_vcm", "op_ib", "op_ib_hold", "op_ibp",
                    "op_ibn", "op_tail", "op_first", "op_mirror"]
 HELD_LINES = ["phold", "nhold", "cas"]
+RELEASE_FIGURES = ["release_out_step", "release_settle_1us", "release_settle_2us", "release_settle_3us",
+                   "release_reset_before", "release_reset_0p5us", "release_reset_1us"]
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid)", re.IGNORECASE)
 
 
@@ -55,6 +57,37 @@ def inner_net(netlist_text, net):
     raise ModelError(f"the netlist has neither the extracted net xota_{net} nor the schematic OTA instance")
 
 
+def core_cells(top_text):
+    """Subcircuits that visnel_core instantiates, kit devices left out."""
+    inside = False
+    cells = set()
+    for line in top_text.splitlines():
+        fields = line.split("$", 1)[0].split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "visnel_core"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            names = [field for field in fields[1:] if "=" not in field]
+            if names and not names[-1].lower().startswith("sky130_"):
+                cells.add(names[-1].lower())
+    if not cells:
+        raise ModelError("spice/visnel.spice has no visnel_core with cells in it")
+    return cells
+
+
+def check_cells(top_text, netlist_text):
+    defined = {match.lower() for match in re.findall(r"^\s*\.subckt\s+(\S+)", top_text + "\n" + netlist_text,
+                                                     re.MULTILINE | re.IGNORECASE)}
+    missing = sorted(core_cells(top_text) - defined)
+    if missing:
+        raise ModelError(f"visnel_core instantiates {', '.join(missing)}, which $SIGNOFF_NETLIST does not define, "
+                         "so the model bench's cell list in signoff/visnel.toml lacks it")
+
+
 def write_setup(folder, header, netlist):
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -70,6 +103,7 @@ def write_setup(folder, header, netlist):
         f".include {ROOT / 'benches/include/held_core.spice'}",
         ""]))
     text = Path(netlist).read_text()
+    check_cells((ROOT / "spice/visnel.spice").read_text(), text)
     (folder / "probes.spice").write_text("".join(
         f"vprobe_{net} probe_{net} {inner_net(text, net)} 0\n" for net in ["tail", "first", "mirror"]))
 
@@ -123,6 +157,34 @@ def run_deck(folder, deck):
 
 # PARAMETERS
 
+def release_figures(text):
+    """Held-line step, reset injection and loop settling from the release deck's log.
+
+    The settling core is read 1, 2 and 3 us after the release, and the slower
+    of its two time constants is kept. The reset core's distance from the
+    open core is taken back to the release edge with it, from 0.5 us and from
+    1 us, and the pre-release distance is taken off, which leaves the
+    injection alone. Both readings must agree, or the injection does not
+    settle as the loop does.
+    """
+    figures = read_figures(text, RELEASE_FIGURES, "release deck")
+    settle = [figures[f"release_settle_{time}us"] for time in (1, 2, 3)]
+    if not (all(value > 0 for value in settle) or all(value < 0 for value in settle)):
+        raise ModelError(f"release deck: the loop's settling changes sign ({settle})")
+    if not abs(settle[0]) > abs(settle[1]) > abs(settle[2]):
+        raise ModelError(f"release deck: the loop's settling does not decay ({settle})")
+    tau = max(1e-6 / math.log(settle[0] / settle[1]), 1e-6 / math.log(settle[1] / settle[2]))
+
+    before = figures["release_reset_before"]
+    early = figures["release_reset_0p5us"] * math.exp(0.5e-6 / tau) - before
+    late = figures["release_reset_1us"] * math.exp(1e-6 / tau) - before
+    if early * late <= 0 or not 2 / 3 < early / late < 3 / 2:
+        raise ModelError(f"release deck: the reset injection reads {early * 1e6:.4g} uV from 0.5 us and "
+                         f"{late * 1e6:.4g} uV from 1 us, so it does not settle with the loop")
+    return {"release_step": figures["release_out_step"], "reset_step": max(early, late, key=abs),
+            "release_tau": tau}
+
+
 def complex_column(table):
     return table[:, 1] + 1j * table[:, 2]
 
@@ -136,7 +198,7 @@ def collect(folder, temp_c, corner):
     names = [f"rep_{key}_{part}" for key in REPLICAS for part in ("id", "gds")]
     names += ["diode_g", "held_vcm_c"] + [f"held_{line}_{part}" for line in HELD_LINES for part in ("c", "gain")]
     blocks = read_figures(read_log(folder / "blocks.log"), names, "blocks deck")
-    release = read_figures(read_log(folder / "release.log"), ["release_out_step"], "release deck")
+    release = release_figures(read_log(folder / "release.log"))
 
     devices = {}
     for key in REPLICAS:
@@ -183,10 +245,12 @@ def collect(folder, temp_c, corner):
         transimpedance=current.tolist(),
         vcm_transfer=driven.tolist(),
         sampling_gain=read_table(folder / "sampling_gain.txt", 3).tolist(),
-        supply_vdda=read_table(folder / "supply_vdda.txt", 2).tolist(),
-        supply_vddd=read_table(folder / "supply_vddd.txt", 2).tolist(),
+        supply_vdda=read_table(folder / "supply_vdda.txt", 3).tolist(),
+        supply_vddd=read_table(folder / "supply_vddd.txt", 3).tolist(),
+        reset_step=release["reset_step"],
+        release_tau=release["release_tau"],
         held_lines=held,
-        release_step=release["release_out_step"],
+        release_step=release["release_step"],
     )
 
 
@@ -227,6 +291,8 @@ def report(p):
         print(f"{name}_flicker_exponent = {device.exponent:.4g}")
     print(f"offset_release_uv = {p.release_step * 1e6:.4g}")
     print(f"offset_sigma_uv = {offset_sigma(p) * 1e6:.4g}")
+    print(f"reset_injection_uv = {p.reset_step * 1e6:.4g}")
+    print(f"release_tau_us = {p.release_tau * 1e6:.4g}")
 
 
 def main():

@@ -12,13 +12,15 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from visnel.model import (BOLTZMANN, CHARGE, ModelError, Parameters, interpolate_density, offset_sigma,
-                          ota_voltage_flicker, ota_voltage_thermal, rf_term, shunt_term)
+                          ota_voltage_flicker, ota_voltage_thermal, reset_injection, rf_term, shunt_term)
 
 # SAMPLE TIMES
 # As the pulse bench takes them: the ambient sample ends at 34 us and the LED
-# sample at 56 us, 16 us into a 20 us LED pulse.
+# sample at 56 us, 16 us into a 20 us LED pulse. en rises at 5.02 us there.
 AMBIENT_SAMPLE = 34e-6
 LED_SAMPLE = 56e-6
+ENABLE_EDGE = 5.02e-6
+RELEASE_DELAY = 7.7e-6  # sequencer's release after the enable edge
 
 ADC_CAPACITANCE = 2e-12
 RECORD_SEED = 1
@@ -56,8 +58,29 @@ class Settings:
     led: float = 2e-6
     ripple: list = field(default_factory=lambda: list(DEFAULT_RIPPLE))
     offsets: bool = True
+    release: bool = True
+    release_delay: float = RELEASE_DELAY
     adc_noise: bool = True
     seed: int = RECORD_SEED
+
+
+# TRANSFERS
+
+def transfer(table, frequency):
+    """Complex H of a [frequency, real, imaginary] table, magnitude log-log and phase on log frequency."""
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ModelError("a transfer table needs frequency, real and imaginary columns")
+    phase = np.unwrap(np.arctan2(table[:, 2], table[:, 1]))
+    angle = np.interp(np.log(frequency), np.log(table[:, 0]), phase)
+    return magnitude(table, frequency) * np.exp(1j * angle)
+
+
+def ripple_transfer(p, ripple):
+    """From the ripple's rail to the ADC's sample at its frequency: supply gain to out, then sampling."""
+    table = p.supply_vdda if ripple.rail == "vdda" else p.supply_vddd
+    frequency = np.array([ripple.frequency])
+    return complex(transfer(table, frequency)[0] * transfer(p.sampling_gain, frequency)[0])
 
 
 # OUTPUT SPECTRA
@@ -186,13 +209,12 @@ def simulate(p, settings):
         errors["adc_sampling"] = second - first
 
     # SUPPLY RIPPLE
-    for index, ripple in enumerate(settings.ripple):
-        table = p.supply_vdda if ripple.rail == "vdda" else p.supply_vddd
-        gain = magnitude(table, np.array([ripple.frequency]))[0]
-        phase = random.uniform(0, 2 * math.pi, count)
+    for ripple in settings.ripple:
+        gain = ripple_transfer(p, ripple)
+        phase = random.uniform(0, 2 * math.pi, count) + np.angle(gain)
         omega = 2 * math.pi * ripple.frequency
-        first = ripple.amplitude * gain * np.sin(omega * AMBIENT_SAMPLE + phase)
-        second = ripple.amplitude * gain * np.sin(omega * LED_SAMPLE + phase)
+        first = ripple.amplitude * abs(gain) * np.sin(omega * AMBIENT_SAMPLE + phase)
+        second = ripple.amplitude * abs(gain) * np.sin(omega * LED_SAMPLE + phase)
         ambient_samples += first
         led_samples += second
         errors[f"ripple_{ripple.rail}_{ripple.frequency:g}hz"] = second - first
@@ -204,6 +226,16 @@ def simulate(p, settings):
         ambient_samples += offset
         led_samples += offset
         errors["wake_offset"] = offset - offset
+
+    # RESET INJECTION
+    # The same in every wake, and smaller in the later sample since it
+    # settles with the loop from the release edge.
+    if settings.release:
+        release = ENABLE_EDGE + settings.release_delay
+        first, second = reset_injection(p, np.array([AMBIENT_SAMPLE, LED_SAMPLE]) - release)
+        ambient_samples += first
+        led_samples += second
+        errors["reset_injection"] = np.full(count, second - first)
 
     # SIGNAL
     signal = settings.led * magnitude(p.transimpedance, np.array([frequency[0]]))[0]
@@ -256,20 +288,33 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, default=RECORD_SEED)
     parser.add_argument("--ripple", type=Ripple.parse, action="append",
                         help="RAIL:VOLTS:HZ, peak ripple on vdda or vddd; repeat for more (default: the four of DEFAULT_RIPPLE)")
+    parser.add_argument("--release-delay-us", type=float, default=RELEASE_DELAY * 1e6,
+                        help="sequencer's release after the enable edge (default: %(default)g)")
     parser.add_argument("--png", help="write the per-pulse SNR histogram here")
     args = parser.parse_args(argv)
 
-    settings = Settings(pulses=args.pulses, seed=args.seed,
+    settings = Settings(pulses=args.pulses, seed=args.seed, release_delay=args.release_delay_us * 1e-6,
                         ripple=args.ripple if args.ripple else list(DEFAULT_RIPPLE))
     try:
-        records = [simulate(Parameters.from_json(path), settings) for path in args.parameters]
+        corners = [Parameters.from_json(path) for path in args.parameters]
+        records = [simulate(p, settings) for p in corners]
     except ModelError as error:
         parser.exit(2, f"error: {error}\n")
 
+    release = ENABLE_EDGE + settings.release_delay
+    print(f"release at {settings.release_delay * 1e6:g} us after the enable edge, samples "
+          f"{(AMBIENT_SAMPLE - release) * 1e6:g} and {(LED_SAMPLE - release) * 1e6:g} us after it")
     for ripple in settings.ripple:
         print(f"ripple on {ripple.rail}: {ripple.amplitude * 1e3:g} mV peak at {ripple.frequency:g} Hz")
-    for record in records:
+    for p, record in zip(corners, records):
         print(f"\n{record.corner}: {settings.pulses} pulses, LED step {record.signal * 1e3:.2f} mV at out")
+        left = reset_injection(p, np.array([AMBIENT_SAMPLE, LED_SAMPLE]) - release)
+        print(f"reset injection {p.reset_step * 1e6:.4g} uV at release, tau {p.release_tau * 1e6:.4g} us, "
+              f"{left[0]:.3g} V and {left[1]:.3g} V left at the samples")
+        for ripple in settings.ripple:
+            gain = ripple_transfer(p, ripple)
+            print(f"{ripple.rail} at {ripple.frequency:g} Hz to the sample: {20 * math.log10(abs(gain)):.2f} dB, "
+                  f"{math.degrees(np.angle(gain)):.1f} deg")
         print(f"{'error':28s} {'rms uV':>9s} {'share':>7s}")
         for key, share in sorted(record.shares().items(), key=lambda item: -item[1]):
             rms = math.sqrt(np.mean(record.errors[key] ** 2))

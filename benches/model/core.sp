@@ -48,10 +48,10 @@ destroy all
 alter iph acmag=0
 alter vdda acmag=1
 ac dec 20 10 10meg
-wrdata supply_vdda.txt mag(v(out))
+wrdata supply_vdda.txt real(v(out)) imag(v(out))
 alter vdda acmag=0
 alter vddd acmag=1
 ac dec 20 10 10meg
-wrdata supply_vddd.txt mag(v(out))
+wrdata supply_vddd.txt real(v(out)) imag(v(out))
 .endc
 .end

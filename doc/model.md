@@ -22,9 +22,11 @@ The OTA's devices are the input pair and the NMOS mirror. Their drain-current no
 ## Block runs
 
 The bench runs three ngspice decks in its run folder, each with the corner's models and cells from $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
-- benches/model/core.sp holds the whole analog core in the held amplify phase with 1 uA of ambient light, as the noise bench does. It gives the operating point, the transistors' input-referred .noise, and the gains from vdda and vddd to out.
+- benches/model/core.sp holds the whole analog core in the held amplify phase with 1 uA of ambient light, as the noise bench does. It gives the operating point, the transistors' input-referred .noise, and the complex gains from vdda and vddd to out.
 - benches/model/blocks.sp holds the block runs. The pair and mirror devices are copied from spice/visnel_ota.spice by the bench onto the core's terminal voltages, and a controlled source turns each drain current into a node voltage, so .noise reads S_id and the gain from the gate reads gm. The core with iin and tia_out forced to their operating points gives Rf and Cf from the current that a step on tia_out drives into iin. The closed core with a source on the held vcm node gives Y as the ratio of the gain from vcm to the gain from the photocurrent, which refers a voltage at the OTA input to iin with the loop closed. The follower alone, with its held lines floating above a few Hz and the ADC's input as load, gives its input-referred noise and its gain. The bias block with vcm held gives the held node's noise. The same deck reads each held node's capacitance and its gain to out.
-- benches/model/release.sp drops vcm_track on the held core through the kit buffer and reads the step at out, which is the track switches' injection at release.
+- benches/model/release.sp releases four held cores on one edge at 4 us, each control line through its kit buffer. In the first, vcm_track falls with the reset switch already open and 1 uA of ambient light, and the step at out is the track switches' injection at release. The other three fall as the sequencer releases them, with fb_short and vcm_track on the same edge, since the RESET and SETTLE phases of rtl/visnel_seq.sv differ in exactly those two flags.
+- The loop's settling comes from a core released from the reset phase with 1 uA of light, whose output starts about 70 mV below the amplify level. Its distance from the first core is read 1, 2 and 3 us after the edge, and the slower of the two time constants is kept (0.585 us at tt, against 0.617 us for Rf Cf).
+- The reset switch's injection comes from two cores without light, one released from the reset phase and one with the reset switch open throughout. Without photocurrent both phases share one output level, apart from the photodiode shunt's current (about 20 uV), which is read before the edge and taken off. Their distance at 0.5 us and at 1 us is taken back to the edge with the loop's time constant, and the bench stops if the two readings differ by more than half, since the injection would then not settle as the loop does. At tt they agree within 0.1 uV on 179 uV, close to the 0.2 mV that the switch's channel charge over Cf gives by hand.
 
 Ctot is 16.35 pF at tt, below the 22 pF of the plan. With the loop closed, the pair's tail follows both gates, so little of the pair's gate capacitance loads iin.
 
@@ -56,8 +58,9 @@ The model sits 0.05 dB under the transistors at every corner. The difference is 
 - Each term's noise reaches the ADC's sampling capacitor through its own measured transfer: a current at iin through the closed loop's transimpedance, a voltage at the OTA input through the loop's gain from vcm, and the follower's own noise through the follower. The sampling switch and 2 pF then filter all of them. The spectra run from 10 Hz to 1 GHz, and each sample pair is drawn from its variance and its covariance 22 us apart.
 - The photocurrent's shot noise (2qI) enters like Rf's noise, the ambient part in both samples and the LED part in the LED sample alone.
 - The sampling capacitor's own kT/C (2 pF, the ADC's) is drawn for each sample.
-- Supply ripple is a sine of random phase for each pulse, passed through the measured supply gain at its frequency. The record assumes 10 mV peak on vdda and 100 mV peak on vddd, each at 217 Hz and at 1.2 MHz. A ripple with a whole number of cycles in 22 us cancels between the samples.
+- Supply ripple is a sine of random phase for each pulse. It reaches the sample through the measured complex gain from its rail to out and then through the sampling network's measured transfer at its frequency, magnitude and phase. The phase moves both samples of a pulse alike. At slow_cold the ADC's switch is weak at the output's level, so the sampling network passes 0.59 of a 1.2 MHz ripple at -54 degrees, against 0.99 at tt. The record assumes 10 mV peak on vdda and 100 mV peak on vddd, each at 217 Hz and at 1.2 MHz. A ripple with a whole number of cycles in 22 us cancels between the samples.
 - The per-wake offset is the release step plus the kT/C of each hold capacitor times its gain to out. It is the same in both samples of a wake, so it cancels in the difference.
+- The reset switch's injection is the same in every wake but settles from the release edge with the loop's measured time constant, so each sample carries what is left of it at its own time. The record takes the release 7.7 us after the enable edge at 5.02 us, as the sequencer's counts give it in the pulse bench, which puts the samples 21.3 us and 43.3 us after the release. RELEASE_DELAY in visnel/record.py holds this value, and `--release-delay-us` overrides it for a run. Less than 1e-16 of the injection is left at the ambient sample, and less than 1 uV would be left at any corner for a release 4 us or more before the ambient sample ends.
 
 Run of `make record`, 2026-12-25, extracted core:
 
@@ -80,5 +83,7 @@ The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz b
 
 - The OTA's tail, second stage and held bias line, the reset path (off while measuring) and the wiring of the top level have no noise term. Together they make the 0.05 dB gap.
 - The noise of the clocked circuit is an estimate from .noise in the held amplify phase. ngspice has no periodic noise analysis, and the sequencer's clock is stopped while the amplifier measures.
-- The release step is taken with the reset switch already open, so the reset path's own injection, which decays with Rf Cf, is not part of it.
+- The photocurrent's own settling from the reset phase's level (about 70 mV below the amplify level with 1 uA of ambient light) has no term. It settles with the same time constant as the reset injection, and is as far below the other errors at the samples.
+- The reset switch's injection is taken without light. With 1 uA its channel sits about 34 mV higher, which changes its charge by a few percent. The kT/C that the reset switch leaves on Cf has no term, and it settles in the same way.
+- The injection is read at out and reaches the sample without the sampling network. Its time constant (0.18 us at slow_cold, from the phase of its transfer at 1.2 MHz) would raise what is left at the samples by about a third at that corner, which changes nothing against the 1e-17 V left.
 - Ripple is taken at the two frequencies named above, and nothing in the record is nonlinear.
