@@ -1,6 +1,7 @@
 Visnel ac: transimpedance, bandwidth and peaking behind the 10 pF photodiode
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

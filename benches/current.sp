@@ -1,6 +1,7 @@
 Visnel current: supply current settled after a wake, then in power-down with the clock running
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

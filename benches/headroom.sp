@@ -1,6 +1,7 @@
 Visnel headroom: saturation margin of every device on the signal path at zero and full-scale input
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

@@ -1,6 +1,7 @@
 Visnel loop: transimpedance and follower loop gains by Tian probe
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

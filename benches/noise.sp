@@ -1,6 +1,7 @@
 Visnel noise: input-referred current noise behind the 10 pF photodiode
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

@@ -1,6 +1,7 @@
 Visnel noise terms: each device's share of the input-referred noise at one corner
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

@@ -1,6 +1,7 @@
-Visnel psrr: vdda to output with the 10 pF photodiode and held references
+Visnel psrr: vdda and vddd to output with the 10 pF photodiode and held references
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice
@@ -11,7 +12,7 @@ Visnel psrr: vdda to output with the 10 pF photodiode and held references
 
 * SUPPLIES
 vdda vdda 0 dc {vdd} ac 1
-vddd vddd 0 {vddd}
+vddd vddd 0 dc {vddd} ac 0
 
 * AMPLIFY PHASE, HELD
 vbias bias_level 0 {vddd}
@@ -31,5 +32,16 @@ meas ac gain_1k find gain_db at=1k
 meas ac gain_1m find gain_db at=1meg
 echo "gain_1k_db = $&gain_1k"
 echo "gain_1m_db = $&gain_1m"
+
+* VDDD TO OUT
+* vddd reaches the core through the kit buffers that drive the control lines.
+alter @vdda[acmag] = 0
+alter @vddd[acmag] = 1
+ac dec 20 100 10meg
+let vddd_gain_db = db(v(out))
+meas ac vddd_1k find vddd_gain_db at=1k
+meas ac vddd_1m find vddd_gain_db at=1.2meg
+echo "vddd_1k_db = $&vddd_1k"
+echo "vddd_1m_db = $&vddd_1m"
 .endc
 .end

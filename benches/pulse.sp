@@ -1,6 +1,7 @@
 Visnel pulse: the whole macro woken by its sequencer samples ambient and one LED pulse
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

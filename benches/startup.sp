@@ -1,4 +1,4 @@
-* visnel_bias start-up from the enable edge and from a slow supply ramp
+* visnel_bias start-up from the enable edge and from slow supply ramps
 
 .include spice/visnel_bias.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -25,30 +25,45 @@ cw_fvfp_edge fvfp_edge 0 0.5p
 cw_fvfn_edge fvfn_edge 0 0.5p
 cw_hold_edge hold_edge 0 0.5p
 
-* SUPPLY RAMP
-* vdda rises from 0 to vdd in 100 us, and en comes from a buffer on the same ramp with its input tied high.
-vsup_ramp vdda_ramp 0 pwl(0 0 100u {vdd})
-xbuf_ramp vdda_ramp 0 0 vdda_ramp vdda_ramp en_ramp sky130_fd_sc_hd__buf_2
-xdut_ramp vdda_ramp 0 en_ramp en_ramp hold_ramp ota_ramp fvfp_ramp fvfn_ramp visnel_bias
-vm_ramp ota_ramp_d ota_ramp 0
-xload_ota_ramp ota_ramp_d ota_ramp_d vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_fvfp_ramp fvfp_ramp fvfp_ramp vdda_ramp vdda_ramp sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_fvfn_ramp fvfn_ramp fvfn_ramp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cw_ota_ramp ota_ramp 0 0.5p
-cw_fvfp_ramp fvfp_ramp 0 0.5p
-cw_fvfn_ramp fvfn_ramp 0 0.5p
-cw_hold_ramp hold_ramp 0 0.5p
+* SUPPLY RAMPS
+* vdda rises from 0 to vdd in 100 us and, in a second copy, in 1 ms. en comes
+* from a buffer on the same ramp with its input tied high.
+vsup_fast vdda_fast 0 pwl(0 0 100u {vdd})
+xbuf_fast vdda_fast 0 0 vdda_fast vdda_fast en_fast sky130_fd_sc_hd__buf_2
+xdut_fast vdda_fast 0 en_fast en_fast hold_fast ota_fast fvfp_fast fvfn_fast visnel_bias
+vm_fast ota_fast_d ota_fast 0
+xload_ota_fast ota_fast_d ota_fast_d vdda_fast vdda_fast sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfp_fast fvfp_fast fvfp_fast vdda_fast vdda_fast sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfn_fast fvfn_fast fvfn_fast 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ota_fast ota_fast 0 0.5p
+cw_fvfp_fast fvfp_fast 0 0.5p
+cw_fvfn_fast fvfn_fast 0 0.5p
+cw_hold_fast hold_fast 0 0.5p
+
+vsup_slow vdda_slow 0 pwl(0 0 1m {vdd})
+xbuf_slow vdda_slow 0 0 vdda_slow vdda_slow en_slow sky130_fd_sc_hd__buf_2
+xdut_slow vdda_slow 0 en_slow en_slow hold_slow ota_slow fvfp_slow fvfn_slow visnel_bias
+vm_slow ota_slow_d ota_slow 0
+xload_ota_slow ota_slow_d ota_slow_d vdda_slow vdda_slow sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfp_slow fvfp_slow fvfp_slow vdda_slow vdda_slow sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfn_slow fvfn_slow fvfn_slow 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ota_slow ota_slow 0 0.5p
+cw_fvfp_slow fvfp_slow 0 0.5p
+cw_fvfn_slow fvfn_slow 0 0.5p
+cw_hold_slow hold_slow 0 0.5p
 
 .control
 set num_threads=1
-save i(vm_edge) i(vm_ramp) v(en_edge) v(vdda_ramp)
-tran 10n 130u
+save i(vm_edge) i(vm_fast) i(vm_slow) v(en_edge) v(vdda_fast)
+tran 10n 1.03m
 
 * FINAL CURRENTS
 meas tran final_edge avg i(vm_edge) from=125u to=130u
-meas tran final_ramp avg i(vm_ramp) from=125u to=130u
+meas tran final_fast avg i(vm_fast) from=125u to=130u
+meas tran final_slow avg i(vm_slow) from=1.025m to=1.03m
 let error_edge = abs(i(vm_edge) / final_edge - 1)
-let error_ramp = abs(i(vm_ramp) / final_ramp - 1)
+let error_fast = abs(i(vm_fast) / final_fast - 1)
+let error_slow = abs(i(vm_slow) / final_slow - 1)
 
 * A reference that never started ends near zero current. Its figure is then
 * printed as none, which fails the row rather than leaving the case out.
@@ -69,25 +84,43 @@ else
   echo "enable edge: the reference did not start"
 end
 
-* FROM THE SUPPLY RAMP
-* Time counts from the end of the ramp. A reference that settles while the supply still rises scores zero.
-let settle_ramp = -1
-meas tran settle_ramp when error_ramp=0.05 fall=last
-if (final_ramp > least_current) & (settle_ramp > 0)
-  let start_us = (settle_ramp - 100u) * 1e6
-  if start_us < 0
-    let start_us = 0
+* FROM THE SUPPLY RAMPS
+* Time counts from vdda crossing 1.7 V, the bottom of the supply range. The
+* reference tracks the ramp and is often within 5% before that crossing, which
+* makes the time negative. start_us then prints 0, since no wait follows the
+* supply entering its range, and lead_us prints how early the reference was
+* there, because signoff fails a negative figure under a lone max.
+meas tran vdd_final find v(vdda_fast) at=125u
+let settle_fast = -1
+let settle_slow = -1
+meas tran settle_fast when error_fast=0.05 fall=last
+meas tran settle_slow when error_slow=0.05 fall=last
+let cross_fast = 100u * 1.7 / vdd_final
+let cross_slow = 1m * 1.7 / vdd_final
+foreach ramp fast slow
+  let final = final_$ramp
+  let settle = settle_$ramp
+  if (final > least_current) & (settle > 0)
+    let start_us = (settle - cross_$ramp) * 1e6
+    if start_us < 0
+      let lead_us = -start_us
+      let start_us = 0
+      echo "lead_us = $&lead_us"
+      echo "$ramp ramp: the reference settled $&lead_us us before vdda reached 1.7 V"
+    end
+    echo "start_us = $&start_us"
+  else
+    echo "start_us = none"
+    echo "$ramp ramp: the reference did not start"
   end
-  echo "start_us = $&start_us"
-else
-  echo "start_us = none"
-  echo "supply ramp: the reference did not start"
 end
 
 let edge_ua = final_edge * 1e6
-let ramp_ua = final_ramp * 1e6
+let fast_ua = final_fast * 1e6
+let slow_ua = final_slow * 1e6
 echo "edge_ua = $&edge_ua"
-echo "ramp_ua = $&ramp_ua"
+echo "ramp_100us_ua = $&fast_ua"
+echo "ramp_1ms_ua = $&slow_ua"
 .endc
 
 .end

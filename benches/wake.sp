@@ -1,6 +1,7 @@
 Visnel wake: three wakes from discharged holds, after a 1.25 ms sleep and after a 10 ms sleep
 .include spice/visnel.spice
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include spice/visnel_tia.spice
 .include spice/visnel_ota.spice
 .include spice/visnel_feedback.spice

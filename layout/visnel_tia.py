@@ -208,8 +208,8 @@ y = mos_row("driver_row", y, ["vssa", "ota_out", "vssa", "ota_out", "vssa"], bod
             gates_top=[("first", range(4), ())]) - ROW_GAP
 
 # Small NMOS: track and hold switches, inverter, sleep clamps, reset switch
-for name, gate, source, drain in (("n_2_0p5", "track", "ib", "ib_track"),
-                                  ("n_2_0p5", "en_amp", "ib_track", "ib_hold"),
+for name, gate, source, drain in (("n_2_0p5", "en_amp", "ib", "ib_track"),
+                                  ("n_2_0p5", "track", "ib_track", "ib_hold"),
                                   ("n_0p5_0p15", "en_amp", "vssa", "enb"),
                                   ("n_0p5_0p5", "enb", "vssa", "mirror"),
                                   ("n_0p5_0p5", "enb", "vssa", "first"),

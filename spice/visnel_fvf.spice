@@ -28,12 +28,14 @@ xmcasn casref casref vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1.5 l=10 ad=0.44 as
 
 * TRACK AND HOLD
 * Each line passes two NMOS in series, so it is tracked only while both track and en are high.
-xtrkp1 ibp track ptrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ small injection, tracks within the wake
-xtrkp2 ptrack en phold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
-xtrkn1 ibn track ntrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
-xtrkn2 ntrack en nhold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
-xtrkc1 casref track ctrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
-xtrkc2 ctrack en cas vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
+* The en switch sits on the reference side, since en stays high while the amplifier measures
+* and its channel would couple the enable's ripple onto the held node.
+xtrkp1 ibp en ptrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ small injection, tracks within the wake
+xtrkp2 ptrack track phold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
+xtrkn1 ibn en ntrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
+xtrkn2 ntrack track nhold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
+xtrkc1 casref en ctrack vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
+xtrkc2 ctrack track cas vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ same
 xholdp vdda phold sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ PMOS line held to vdda, 3.2 pF
 xholdn nhold vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ NMOS line held to vssa, 3.2 pF
 * cas is held as well, because the small cascode diode has strong flicker.

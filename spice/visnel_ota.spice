@@ -9,9 +9,11 @@ xtail tail ib_hold vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=23.2 as=2
 * TRACK AND HOLD
 * The tail and load gates are sampled from the reference diode while both
 * track and en are high (the reset phase), so the beta multiplier's noise
-* never reaches the tail during measurement.
-xtrk1 ib track ib_track vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small injection, settles well within the reset phase
-xtrk2 ib_track en ib_hold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtrk1, opens with en so the held line keeps its level in sleep
+* never reaches the tail during measurement. The en switch sits on the
+* reference side because en stays high while the amplifier measures, and its
+* channel would couple the enable's ripple onto ib_hold.
+xtrk1 ib en ib_track vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ small injection, opens with en so the held line keeps its level in sleep
+xtrk2 ib_track track ib_hold vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xtrk1, settles well within the reset phase, off and quiet while measuring
 xhold ib_hold vdda sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF, bottom plate on vdda
 xclamp_hold ib_hold en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ long, so its leakage noise on the held line stays small
 

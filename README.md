@@ -26,9 +26,10 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep |
+| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
 | sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the outputs, clock gate, en as asynchronous clear |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
-| top | spice/visnel.spice | visnel_core (bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
+| top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
 The whole macro draws 119.4 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
 
@@ -59,11 +60,24 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
 | sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast | | | |
 
-The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
+The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner (by 3.6 us at the least), so its start_us prints 0 and lead_us prints the lead (startup bench, 2026-12-26).
 
 The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
 
-The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 61.0 dB on average at tt and 58.6 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md. In the CI run of the table both configurations end SIGNOFF PASS, and the three planted faults of signoff/visnel.toml and the layout fault of signoff/visnel_tia.toml are each caught.
+The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 62.8 dB on average at tt and 60.1 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md. In the CI run of the table both configurations end SIGNOFF PASS, and the three planted faults of signoff/visnel.toml and the layout fault of signoff/visnel_tia.toml are each caught.
+
+## Quiet enables
+
+vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep it off the held lines. In every held line the switch on the block's enable sits on the reference side and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core by spice/visnel_levels.spice, so no gate in the analog core is driven from vddd. The figures below are from `signoff sim signoff/visnel.toml psrr` on the extracted core, before and after the change (2026-12-26). The project holds vddd to out to at most -80 dB at both frequencies.
+
+| gain from vddd to out (dB) | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 kHz, before | -65.1 | -64.5 | -65.7 |
+| 1 kHz, after | -210.6 | -212.9 | -212.0 |
+| 1.2 MHz, before | -62.4 | -62.9 | -61.7 |
+| 1.2 MHz, after | -99.8 | -105.0 | -102.4 |
+
+The buffers draw at most 0.045 nA of static current for the four lines together, with vddd at 1.7 or 1.95 V and every input low and high (levels bench at the three corners, against the project's 2 nA), and their slowest edge is 10.0 ns at slow_cold. Power-down is 41.0 nA at fast_hot with the buffers in place (current bench). The planted fault fvf_enables_unbuffered wires the follower to the sequencer's lines and puts its sink line's switches back in the old order, and reads -66.8 dB at 1.2 MHz at tt. Either slip alone stays near -100 dB, because the other one still blocks the path. The whole-circuit benches other than the current bench, and `signoff run`, have not been run since the change.
 
 The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 

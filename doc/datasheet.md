@@ -25,7 +25,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | port | direction | function |
 |---|---|---|
 | vdda, vssa | supply | analog supply and ground |
-| vddd | supply | sequencer supply and the level of every enable line |
+| vddd | supply | sequencer supply, whose enable lines are buffered onto vdda at the analog core's edge |
 | iin | analog in | photodiode cathode, anode on the substrate |
 | out | analog out | follower output to the ADC's sampling switch and 2 pF |
 | en | digital in | wake request, asynchronous to clk, active high |
@@ -64,7 +64,7 @@ The plot is the first wake of the wake bench at tt on the extracted core (`make 
 
 ## Results
 
-Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run.
+Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run. The supply rows were run again after the enables were buffered onto vdda (`signoff sim signoff/visnel.toml psrr` at each corner, extracted, 2026-12-26), and the two vddd rows are the project's own.
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -72,9 +72,11 @@ Every row of the specification at the worst corner. Extracted means the drawn co
 | -3 dB bandwidth | at least 100 kHz | 270.5 | 219.6, slow_cold | extracted, ac bench |
 | peaking | at most 1 dB | 0.0 | 0.0 | extracted, ac bench |
 | input noise, 100 Hz to 100 kHz | at most 250 pA | 148.5 | 169.1, fast_hot | extracted, .noise |
-| vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.6, slow_cold | extracted, psrr bench |
-| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.4 worst | | extracted, psrr bench |
-| vdda to out at 1 MHz | at most -20 dB | -58.0 | -53.5, fast_hot | extracted, psrr bench |
+| vdda to out at 1 kHz | at most -40 dB | -58.1 | -56.8, slow_cold | extracted, psrr bench |
+| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.9 worst | | extracted, psrr bench |
+| vdda to out at 1 MHz | at most -20 dB | -60.4 | -55.9, slow_cold | extracted, psrr bench |
+| vddd to out at 1 kHz | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
+| vddd to out at 1.2 MHz | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
 | wake to within 3 mV | at most 20 us | 9.58 | 10.08, slow_cold | extracted, wake bench, whole circuit |
 | active current from vdda | at most 150 uA at tt | 119.4 | | extracted, current bench |
 | power-down current, vdda and vddd | at most 200 nA | 28.1 | 41.0, fast_hot | extracted, current bench |
@@ -112,7 +114,7 @@ No trim exists, so every error below stands as the macro is built.
 | transimpedance over mismatch | sigma 0.20 kOhm at tt, 0.22 at slow_cold, 0.24 at fast_hot; 88.2 to 109.0 kOhm over 10 samples at each corner | extracted, `make gain-mismatch` |
 | output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.722 V at fast_hot | extracted, model bench's operating point |
 | vcm | 0.301 V at tt, 0.258 V at slow_cold, 0.355 V at fast_hot | extracted, model bench's operating point |
-| output step at release, the same every wake | -259 uV at tt, -213 uV at slow_cold, -497 uV at fast_hot | extracted, model bench's release run |
+| output step at release, the same every wake | -475 uV at tt, -380 uV at slow_cold, -665 uV at fast_hot | extracted, model bench's release run |
 | output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model |
 
 The transimpedance tracks the res_high_po sheet resistance, so the gain over corners is that of Rf. The output level at zero light follows vcm, which is PTAT, plus the follower's Vsg. The release step and the sampled offset are the same in the ambient and LED samples of one wake and cancel in their difference.
@@ -123,7 +125,7 @@ Rf's 4kT/R carries 75% of the noise power at tt. The model splits the rest betwe
 
 ![noise by term at tt](noise_terms_tt.png)
 
-Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 61.0 dB on average at tt and 58.6 dB at fast_hot, and all but 0.1% of pulses beat 51.3 dB at tt and 48.7 dB at fast_hot (`make record`, 2026-12-25). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The vddd ripple at 1.2 MHz takes the largest share (28 to 46% of the error power), because the enable lines sit at vddd beside the held lines. vdda reaches out at -52.6 dB or less, and vddd at -61.7 dB or less, up to 1.2 MHz.
+Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 62.8 dB on average at tt and 60.1 dB at fast_hot, and all but 0.1% of pulses beat 52.3 dB at tt and 49.8 dB at fast_hot (`make record`, 2026-12-26). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The OTA's channel noise, the follower and the sampling capacitor's kT/C take the largest shares. vdda reaches out at -53.9 dB or less, and vddd at -99.7 dB or less, up to 1.2 MHz, because every enable is buffered onto vdda and the switch on each held node is the track switch, which is off while the macro measures.
 
 ![per-pulse SNR](snr.png)
 
@@ -140,6 +142,7 @@ The transimpedance against frequency at 1 uA of ambient light and at the 3 uA fu
 | visnel_tia, OTA with Rf, Cf and the reset path | 32,880 | drawn, lvs figure of `signoff run signoff/visnel_tia.toml` |
 | bias block with its 22 pF vcm hold capacitor | about 45,000 | estimate, not drawn |
 | follower with its hold and compensation capacitors | about 49,000 | estimate, not drawn |
+| enable buffers, four lines | about 100 | estimate, not drawn |
 | sequencer | 2,450 | die of the stock OpenROAD flow's placed and routed block (`make seqflow`) |
 | whole macro | about 130,000 before top-level routing | sum of the above |
 

@@ -27,6 +27,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Clamp leakage noise of 5.5 pA at fast_hot.** The off NMOS clamp on the held sink line leaked into the hold capacitor. The clamps were lengthened to L = 4 um, which cuts it to 1.4 pA.
 - **Follower dead after release in the first whole-circuit run (pulse gain 27.7 kOhm at tt).** The follower was enabled with en_amp, so its lines tracked only through the 4 us reset phase. The PMOS line slews from vdda on a 2.5 uA reference, the cascode reference follows it, and the cascode line was held at 0.19 V before its reference had settled. The fold then sat at ground and M2 was off. The follower is now enabled with en_bias, so its lines track through the bias and reset phases (7 us), and the pulse gain is 99.2 kOhm at tt.
 
+## Enable lines
+
+- **vddd reached the held lines through the enable switches (vddd to out -62.4 dB at 1.2 MHz at tt, extracted core, -62.6 dB on the schematic).** In every held line the switch on the block's enable sat next to the held node and stayed on while the amplifier measured, so its channel capacitance coupled the vddd-level enable onto nhold and ib_hold. At 1 kHz the gain was -65.1 dB. Two changes were made, each run with the psrr bench at the three corners on the extracted core:
+  1. The switch on the enable moved to the reference side of each held line (ib_hold in the OTA and the layout of visnel_tia, phold, nhold and cas in the follower), so the track switch, which is off and quiet while measuring, sits next to the held node. This alone gives -99.8 dB at 1.2 MHz at tt on the schematic.
+  2. The four sequencer lines are buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no analog gate is driven from vddd. The buffers use l = 1 devices, because a minimum-length first stage on vdda drew 4.2 uA for the four lines at fast_hot with vddd at 1.7 V (levels bench, a copy of the buffers with that stage).
+  The gain from vddd to out is now -99.8 dB at 1.2 MHz at tt, -105.0 dB at slow_cold and -102.4 dB at fast_hot, and below -209 dB at 1 kHz.
+- **The held lines' release step grew.** With the track switch next to each held node, its channel charge at release lands on the held node itself. The output step at release went from -259 to -475 uV at tt and from -497 to -665 uV at fast_hot (model bench, extracted core). It is the same in both samples of a wake and cancels in their difference.
+- **Either change alone hides the other from the vddd row.** The old switch order on the follower's sink line with the buffers in place reads -99.8 dB at 1.2 MHz at tt, and the follower wired straight to the sequencer's lines with the new order reads -100.3 dB (psrr bench, extracted core). Only the two together reach -66.8 dB, so the planted fault fvf_enables_unbuffered carries both.
+
 ## Sequencer
 
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
@@ -44,6 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The wake bench ran out of its 45 minutes on the extracted core at tt.** ngspice takes about 100 time steps for each cycle of the bench clock, because every 5 ns edge is resolved at the tolerances that the kit's flip-flops need, so the whole-circuit decks spend most of their time on clock cycles that change nothing after ready. A 12 us slice of the pulse deck took 390 s on the extracted core against 296 s on the schematic. The bench clock now runs in bursts that end a few microseconds after ready (64 cycles a wake in the wake bench, 80 cycles in the pulse bench). The current bench stops its clock only between ready and 1 us before en falls, because its power-down figure must include the clock gate's input toggling in sleep, and its active figure is vdda's alone. The decks use the KLU solver, which gave the same waveforms to within 1 uV in 21% less time. At tt on the extracted core the pulse bench now takes 10 minutes (30 before) and the current bench 14 minutes (31 before) with the same figures, and the time-outs are 90 minutes for the wake and current benches and 60 for the pulse bench.
 - **Headroom copies of the OTA out of date.** The headroom bench reads the extracted OTA through kit copies of its devices, and the mirror's copies were still W/L = 12/12 after the OTA's mirror went to 24/12, so the bench read a device that no longer existed. The copies were resized, and a test now compares each copy with its device in the OTA's netlist.
+
+- **The slow-ramp start-up printed 0 us at every corner.** The time counted from the end of the 100 us ramp and a negative time was clamped to zero. It now counts from vdda crossing 1.7 V, and a 1 ms ramp runs beside the 100 us one. The reference is within 5% before that crossing at every corner, 12.9 us before it on the 100 us ramp and 113.5 us on the 1 ms ramp at tt, and 3.6 us and 19.0 us at the least, both with 1.95 V and -20 C (startup bench, schematic). signoff fails a negative figure under a lone max, so start_us prints 0 there and lead_us prints the lead.
 
 ## Noise model
 

@@ -59,20 +59,20 @@ The model sits 0.05 dB under the transistors at every corner. The difference is 
 - Supply ripple is a sine of random phase for each pulse, passed through the measured supply gain at its frequency. The record assumes 10 mV peak on vdda and 100 mV peak on vddd, each at 217 Hz and at 1.2 MHz. A ripple with a whole number of cycles in 22 us cancels between the samples.
 - The per-wake offset is the release step plus the kT/C of each hold capacitor times its gain to out. It is the same in both samples of a wake, so it cancels in the difference.
 
-Run of `make record`, 2026-12-25, extracted core:
+Run of `make record`, 2026-12-26, extracted core:
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | LED step at out (mV) | 198.3 | 217.5 | 177.0 |
-| per-pulse SNR, mean (dB) | 61.0 | 63.7 | 58.6 |
-| per-pulse SNR beaten by all but 0.1% of pulses (dB) | 51.3 | 54.5 | 48.7 |
-| largest errors, share of the error power | vddd ripple at 1.2 MHz 33%, OTA thermal 20%, ADC kT/C 13%, follower 12%, shot noise 16% | vddd ripple 46%, ADC kT/C 17%, shot noise 21% | vddd ripple 28%, OTA thermal 25%, follower 18%, ADC kT/C 11% |
-| gain vdda to out at 217 Hz and 1.2 MHz (dB) | -57.7, -56.8 | -56.6, -53.4 | -58.2, -52.6 |
-| gain vddd to out at 217 Hz and 1.2 MHz (dB) | -65.1, -62.4 | -64.5, -62.9 | -65.7, -61.7 |
-| output step at release (uV) | -259 | -213 | -497 |
+| per-pulse SNR, mean (dB) | 62.8 | 66.5 | 60.1 |
+| per-pulse SNR beaten by all but 0.1% of pulses (dB) | 52.3 | 55.9 | 49.8 |
+| largest errors, share of the error power | OTA thermal 31%, ADC kT/C 20%, follower 18%, shot noise 24% | ADC kT/C 32%, shot noise 39%, OTA thermal 11% | OTA thermal 35%, follower 25%, ADC kT/C 16%, shot noise 17% |
+| gain vdda to out at 217 Hz and 1.2 MHz (dB) | -58.1, -58.6 | -56.8, -53.9 | -58.7, -55.5 |
+| gain vddd to out at 217 Hz and 1.2 MHz (dB) | -224.1, -99.7 | -226.4, -104.9 | -225.5, -102.3 |
+| output step at release (uV) | -475 | -380 | -665 |
 | output offset per wake from the hold capacitors' kT/C, rms (uV) | 18.5 | 17.3 | 20.0 |
 
-The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The vddd ripple reaches out through the enable lines, which are driven from vddd and sit on the gates of the track switches beside the held lines. An integrator who expects more than a few tens of mV on vddd at MHz should filter the enables' supply or the ADC's input.
+The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The enables reach the analog gates through buffers on vdda, and the switch next to each held node is the track switch, which is off while the macro measures, so 100 mV of vddd ripple at 1.2 MHz adds about 1 uV at out.
 
 ![per-pulse SNR](snr.png)
 
