@@ -77,7 +77,7 @@ vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep 
 | 1.2 MHz, before | -62.4 | -62.9 | -61.7 |
 | 1.2 MHz, after | -99.8 | -105.0 | -102.4 |
 
-The buffers draw at most 0.045 nA of static current for the four lines together, with vddd at 1.7 or 1.95 V and every input low and high (levels bench at the three corners, against the project's 2 nA), and their slowest edge is 10.0 ns at slow_cold. Power-down is 41.0 nA at fast_hot with the buffers in place (current bench). The planted fault fvf_enables_unbuffered wires the follower to the sequencer's lines and puts its sink line's switches back in the old order, and reads -66.8 dB at 1.2 MHz at tt. Either slip alone stays near -100 dB, because the other one still blocks the path. The whole-circuit benches other than the current bench, and `signoff run`, have not been run since the change.
+The buffers draw at most 0.045 nA of static current for the four lines together, with vddd at 1.7 or 1.95 V and every input low and high (levels bench at the three corners, against the project's 2 nA), and their slowest edge is 10.0 ns at slow_cold. Power-down is 41.0 nA at fast_hot with the buffers in place (current bench). The planted fault fvf_enables_unbuffered wires the follower to the sequencer's lines and puts its sink line's switches back in the old order, and reads -66.8 dB at 1.2 MHz at tt. Either slip alone stays near -100 dB, because the other one still blocks the path. After the change the pulse bench gives 99.2 kOhm and the wake bench 9.59 us at tt on the extracted core. The wake and pulse benches at slow_cold and fast_hot, the crossings and `signoff run` have not been run since the change, so the table above still holds the earlier CI run.
 
 The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 
