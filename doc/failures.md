@@ -34,7 +34,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
   2. The four sequencer lines are buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no analog gate is driven from vddd. The buffers use l = 1 devices, because a minimum-length first stage on vdda drew 4.2 uA for the four lines at fast_hot with vddd at 1.7 V (levels bench, a copy of the buffers with that stage).
   The gain from vddd to out is now -99.8 dB at 1.2 MHz at tt, -105.0 dB at slow_cold and -102.4 dB at fast_hot, and below -209 dB at 1 kHz.
 - **The held lines' release step grew.** With the track switch next to each held node, its channel charge at release lands on the held node itself. The output step at release went from -259 to -475 uV at tt and from -497 to -665 uV at fast_hot (model bench, extracted core). It is the same in both samples of a wake and cancels in their difference.
-- **Either change alone hides the other from the vddd row.** The old switch order on the follower's sink line with the buffers in place reads -99.8 dB at 1.2 MHz at tt, and the follower wired straight to the sequencer's lines with the new order reads -100.3 dB (psrr bench, extracted core). Only the two together reach -66.8 dB, so the planted fault fvf_enables_unbuffered carries both.
+- **Either change alone hides the other from the vddd row.** The old switch order on the follower's sink line with the buffers in place reads -99.8 dB at 1.2 MHz at tt, and the follower wired straight to the sequencer's lines with the new order reads -100.3 dB (psrr bench, extracted core). Only the two together reach -66.8 dB. Two independent slips are not a fault a designer makes at once, so the planted circuit fault of this work is a buffer drawn at minimum length (levels_short_input_stage), which the levels row catches at 313.7 nA at fast_hot with vddd at 1.7 V.
 
 ## Sequencer
 
