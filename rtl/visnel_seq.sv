@@ -1,8 +1,7 @@
-// Wake-up sequencer that brings up the Visnel bias, then the amplifier, and asserts ready.
+// Wake-up sequencer that enables the Visnel bias and amplifier, releases the feedback node and asserts ready.
 module visnel_seq #(
-    parameter int unsigned BIAS_CYCLES   = 12,  // reference start and vcm charge
-    parameter int unsigned RESET_CYCLES  = 16,  // feedback node shorted
-    parameter int unsigned SETTLE_CYCLES = 18   // released, output settling
+    parameter int unsigned RESET_CYCLES  = 17,  // lines tracked, feedback node shorted
+    parameter int unsigned SETTLE_CYCLES = 12   // released, output settling
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -17,21 +16,20 @@ module visnel_seq #(
     localparam int unsigned COUNT_WIDTH = 5;
 
     // PHASES
-    // Each phase is the set of output flags that it drives, so every output
-    // is a flip-flop or its inverse and never glitches while the phase
-    // changes.
-    typedef enum logic [4:0] {
-        IDLE   = 5'b00000,
-        BIAS   = 5'b00011,  // en_bias, vcm_track
-        RESET  = 5'b00111,  // en_bias, vcm_track, en_amp
-        SETTLE = 5'b01101,  // en_bias, en_amp, released
-        READY  = 5'b11101   // en_bias, en_amp, released, ready
+    // Each phase is the set of flags that it raises, so released and ready
+    // are flip-flops and never glitch while the phase changes.
+    typedef enum logic [2:0] {
+        IDLE   = 3'b000,
+        RESET  = 3'b001,  // amplifier on
+        SETTLE = 3'b011,  // released
+        READY  = 3'b111   // released, ready
     } phase_t;
 
     phase_t phase, phase_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
     logic [1:0] en_sync;
     logic clear_n;
+    logic released;
     logic clock_on;
     logic clock_on_latched;
     logic gated_clk;
@@ -65,14 +63,9 @@ module visnel_seq #(
         case (phase)
             IDLE:
                 if (en_sync[1]) begin
-                    phase_next = BIAS;
-                    count_next = COUNT_WIDTH'(BIAS_CYCLES - 1);
-                end
-            BIAS:
-                if (count == 0) begin
                     phase_next = RESET;
                     count_next = COUNT_WIDTH'(RESET_CYCLES - 1);
-                end else count_next = count - 1'b1;
+                end
             RESET:
                 if (count == 0) begin
                     phase_next = SETTLE;
@@ -102,11 +95,17 @@ module visnel_seq #(
     end
 
     // OUTPUTS
-    // fb_short is high whenever the amplifier is not released, sleep included.
-    assign en_bias   = phase[0];
-    assign vcm_track = phase[1];
-    assign en_amp    = phase[2];
-    assign fb_short  = ~phase[3];
-    assign ready     = phase[4];
+    // The reference needs no clock, so the bias follows the wake request
+    // without the synchroniser and the held lines track from en. The two
+    // combinational outputs cannot glitch. clear_n is one gate of two inputs
+    // and rst_n is static. While clear_n rises, released is held low by the
+    // clear. While released rises, clear_n is steady. When clear_n falls,
+    // released can fall only after it, through a flip-flop's clear.
+    assign released  = phase[1];
+    assign en_bias   = clear_n;
+    assign en_amp    = phase[0];
+    assign vcm_track = clear_n & ~released;
+    assign fb_short  = ~released;
+    assign ready     = phase[2];
 
 endmodule

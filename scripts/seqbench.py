@@ -17,6 +17,8 @@ TESTBENCHES = {
     "reset": ROOT / "benches" / "seq" / "visnel_seq_reset_tb.sv",
 }
 OUTPUTS = 5
+# en_bias is en and rst_n through one gate, so it is known before any reset.
+STATE_OUTPUTS = 4
 TIMEOUT_S = 300
 SHOWN_LINES = 10
 
@@ -74,10 +76,11 @@ def read_reset(text):
         raise SeqBenchError(f"the summary counts {unknown} unknown outputs but the run named {len(named)}")
     if unknown > outputs:
         raise SeqBenchError(f"{unknown} unknown outputs out of {outputs}")
-    # An output already known before reset means something set the state, so
-    # the run would not show what reset alone does.
-    if start_unknown != outputs:
-        raise SeqBenchError(f"only {start_unknown} of {outputs} outputs were unknown before reset")
+    # An output of the state already known before reset means something set
+    # the state, so the run would not show what reset alone does.
+    if start_unknown != STATE_OUTPUTS:
+        raise SeqBenchError(f"{start_unknown} outputs were unknown before reset, expected the {STATE_OUTPUTS} "
+                            "that come from the state")
     return {"unknown": unknown, "lines": named}
 
 

@@ -61,6 +61,14 @@ xbsw vboost track_b bdrain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xrb vboost vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ one unit, R2 / 10
 xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron near 1 kOhm against 12 kOhm
 
+* FOLLOWER BOOST
+* While vcm_track is high, the follower's two reference lines carry extra current into diodes of the same
+* multiples in the follower, so each line slews faster and still settles where its unit diode sets it.
+xbstn bndrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 10 uA, four times xfvfn
+xbswn ib_fvfn track_b bndrain vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, so its drop costs no current
+xbstp bpdrain nbias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 5 uA, twice xfvfp
+xbswp ib_fvfp vcm_track bpdrain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbswn
+
 * HOLD
 xhsw vcm vcm_track vcm_hold vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fC of channel charge, L = 0.5 for low leakage
 xch vcm_hold vssa sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ about 22 pF, so the pair couples less tail noise onto the held node

@@ -16,9 +16,9 @@ CASES = Path(__file__).parent / "cases"
 FAULT = Path(__file__).parent / "faults" / "seq_single_stage_sync.patch"
 
 BENCH_RUN = """\
-FAIL at 17.225 us, wake 2 (request 15.625 ns after a rising edge): 2 rising edges after the wake request, model IDLE
+FAIL at 17.225 us, wake 2 (request 15.625 ns after a rising edge): 2 rising edges after the wake request, model SYNC
 FAIL at 31.975 us, wake 3 (request 31.250 ns after a rising edge): gated clock rose after ready
-FAIL at 46.725 us, wake 4 (en falls in BIAS): en fell in BIAS and the outputs did not follow at once
+FAIL at 46.725 us, wake 4 (en falls early in RESET): en fell in RESET and the outputs did not follow at once
 SEQBENCH wakes 42 checks 4381 failures 3
 visnel_seq_tb.sv:349: $finish called at 570125000 (1ps)
 """
@@ -26,7 +26,7 @@ visnel_seq_tb.sv:349: $finish called at 570125000 (1ps)
 RESET_RUN = """\
 UNKNOWN ready is x at 1.310 us, 0.000 us after rst_n rose
 UNKNOWN en_amp is z at 2.000 us, 0.690 us after rst_n rose
-SEQRESET outputs 5 unknown 2 start_unknown 5
+SEQRESET outputs 5 unknown 2 start_unknown 4
 """
 
 
@@ -103,8 +103,8 @@ def test_reset_missing_or_garbled_summary_fails():
 
 
 def test_reset_state_known_before_reset_fails():
-    with pytest.raises(SeqBenchError, match="only 4 of 5"):
-        read_reset(RESET_RUN.replace("start_unknown 5", "start_unknown 4"))
+    with pytest.raises(SeqBenchError, match="3 outputs were unknown"):
+        read_reset(RESET_RUN.replace("start_unknown 4", "start_unknown 3"))
 
 
 # RUNS
@@ -137,7 +137,7 @@ def test_fault_patch_fails_the_rtl_bench(tmp_path):
     faulty = run_script("bench", "--rtl", str(tmp_path / "rtl" / "visnel_seq.sv"), "--rtl-only", out=tmp_path / "fault")
     assert faulty.returncode == 0, faulty.stdout + faulty.stderr
     assert figures(faulty.stdout)["failures"] > 0
-    assert "model IDLE" in faulty.stdout and "got BIAS" in faulty.stdout
+    assert "model SYNC" in faulty.stdout and "got RESET" in faulty.stdout
 
 
 def test_netlist_older_than_rtl_fails(tmp_path):

@@ -3,7 +3,7 @@
 module visnel_seq_reset_tb;
 
     localparam real PERIOD_NS = 250.0;  // 4 MHz bench clock
-    localparam int WAKE_CYCLES = 48;    // synchroniser, BIAS, RESET and SETTLE
+    localparam int WAKE_CYCLES = 31;    // synchroniser, RESET and SETTLE
 
     // Nothing in the sequencer has an initial value. The RTL's variables and
     // the netlist's flip-flop and latch primitives both start at X in Icarus.
@@ -84,11 +84,11 @@ module visnel_seq_reset_tb;
         wake_at(60.0);
         sleep_at(1, 40.0);
         wake_at(60.0);
-        sleep_at(8, 170.0);
+        sleep_at(5, 170.0);
         wake_at(60.0);
-        sleep_at(22, 40.0);
+        sleep_at(18, 40.0);
         wake_at(60.0);
-        sleep_at(40, 170.0);
+        sleep_at(26, 170.0);
         wake_at(60.0);
         sleep_at(WAKE_CYCLES + 5, 40.0);
 

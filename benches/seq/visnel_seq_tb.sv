@@ -8,14 +8,14 @@ module visnel_seq_tb;
     localparam real WINDOW_NS = 2.0;    // en this close to a rising edge may be sampled a clock early or late
     localparam real ASYNC_NS  = 2.0;    // outputs must follow en or rst_n falling within this
     localparam int SYNC_STAGES   = 2;
-    localparam int BIAS_CYCLES   = 12;
-    localparam int RESET_CYCLES  = 16;
-    localparam int SETTLE_CYCLES = 18;
-    localparam int WAKE_CYCLES   = SYNC_STAGES + BIAS_CYCLES + RESET_CYCLES + SETTLE_CYCLES;
+    localparam int RESET_CYCLES  = 17;
+    localparam int SETTLE_CYCLES = 12;
+    localparam int WAKE_CYCLES   = SYNC_STAGES + RESET_CYCLES + SETTLE_CYCLES;
 
     // Output vectors are {ready, fb_short, en_amp, vcm_track, en_bias}.
+    // en_bias and vcm_track follow the request while it is synchronised.
     localparam logic [4:0] IDLE_OUT   = 5'b01000;
-    localparam logic [4:0] BIAS_OUT   = 5'b01011;
+    localparam logic [4:0] SYNC_OUT   = 5'b01011;
     localparam logic [4:0] RESET_OUT  = 5'b01111;
     localparam logic [4:0] SETTLE_OUT = 5'b00101;
     localparam logic [4:0] READY_OUT  = 5'b10101;
@@ -62,7 +62,7 @@ module visnel_seq_tb;
     function automatic string phase_name(input logic [4:0] value);
         case (value)
             IDLE_OUT:   return "IDLE";
-            BIAS_OUT:   return "BIAS";
+            SYNC_OUT:   return "SYNC";
             RESET_OUT:  return "RESET";
             SETTLE_OUT: return "SETTLE";
             READY_OUT:  return "READY";
@@ -83,13 +83,12 @@ module visnel_seq_tb;
     // REFERENCE MODEL
     // Rising edges are counted from the wake request, and an edge within the
     // window before it is counted too. The phase follows from the count:
-    // edges 1 and 2 load the synchroniser and edge 3 starts BIAS. A request
+    // edges 1 and 2 load the synchroniser and edge 3 starts RESET. A request
     // within the window of an edge may be taken at the first or the second
     // counted edge, so both stay candidates until the outputs choose one.
     function automatic logic [4:0] model_outputs(input int edges);
-        if (edges <= SYNC_STAGES) return IDLE_OUT;
-        if (edges <= SYNC_STAGES + BIAS_CYCLES) return BIAS_OUT;
-        if (edges <= SYNC_STAGES + BIAS_CYCLES + RESET_CYCLES) return RESET_OUT;
+        if (edges <= SYNC_STAGES) return SYNC_OUT;
+        if (edges <= SYNC_STAGES + RESET_CYCLES) return RESET_OUT;
         if (edges <= WAKE_CYCLES) return SETTLE_OUT;
         return READY_OUT;
     endfunction
@@ -101,7 +100,7 @@ module visnel_seq_tb;
     int edge_count = 0;
     logic [1:0] candidates = 2'b01;
     bit wake_failed = 1'b0;
-    bit bias_seen = 1'b0;
+    bit reset_seen = 1'b0;
 
     task automatic count_edge(input realtime edge_time);
         if (edge_time == counted_edge) return;
@@ -116,7 +115,7 @@ module visnel_seq_tb;
         counted_edge = -1.0e9;
         candidates = 2'b01;
         wake_failed = 1'b0;
-        bias_seen = 1'b0;
+        reset_seen = 1'b0;
         if ($realtime - last_clock_rise <= WINDOW_NS) count_edge(last_clock_rise);
     end
 
@@ -137,9 +136,9 @@ module visnel_seq_tb;
             if (outputs !== IDLE_OUT) fail({"asleep, expected ", describe(IDLE_OUT), ", got ", describe(outputs)});
             return;
         end
-        if (outputs === BIAS_OUT && !bias_seen) begin
-            bias_seen = 1'b1;
-            $display("WAKE %0d (%s): BIAS from %0.3f clocks after the request",
+        if (outputs === RESET_OUT && !reset_seen) begin
+            reset_seen = 1'b1;
+            $display("WAKE %0d (%s): RESET from %0.3f clocks after the request",
                      wake_number, wake_label, (last_clock_rise - wake_start) / PERIOD_NS);
         end
         if (wake_failed) return;
@@ -164,12 +163,26 @@ module visnel_seq_tb;
     // FEEDBACK SHORT
     // The outputs are read 10 ps after each change, so that flip-flops
     // switching in one time step do not show a state between phases.
+    // en_bias falls with the request one flip-flop clear ahead of fb_short,
+    // so the outputs are not judged within ASYNC_NS of the request falling.
     always @(outputs) begin
         #0.01;
-        if (checking) begin
+        if (checking && (awake === 1'b1 || $realtime - last_awake_change > ASYNC_NS)) begin
             checks++;
             if (fb_short !== 1'b1 && !(en_bias === 1'b1 && en_amp === 1'b1 && vcm_track === 1'b0))
                 fail({"fb_short low while the amplifier is not released, ", describe(outputs)});
+        end
+    end
+
+    // BIAS ON REQUEST
+    // The bias and the tracking must follow the request within ASYNC_NS,
+    // before any clock edge can have moved the synchroniser.
+    always @(posedge awake) begin
+        #(ASYNC_NS);
+        if (checking && awake === 1'b1) begin
+            checks++;
+            if (outputs !== SYNC_OUT)
+                fail({"the request did not raise en_bias and vcm_track at once, got ", describe(outputs)});
         end
     end
 
@@ -254,10 +267,9 @@ module visnel_seq_tb;
     initial begin
         #1;
         checks++;
-        if (dut.BIAS_CYCLES != BIAS_CYCLES || dut.RESET_CYCLES != RESET_CYCLES || dut.SETTLE_CYCLES != SETTLE_CYCLES)
-            fail($sformatf("RTL counts are BIAS %0d RESET %0d SETTLE %0d, the model's %0d %0d %0d",
-                           dut.BIAS_CYCLES, dut.RESET_CYCLES, dut.SETTLE_CYCLES,
-                           BIAS_CYCLES, RESET_CYCLES, SETTLE_CYCLES));
+        if (dut.RESET_CYCLES != RESET_CYCLES || dut.SETTLE_CYCLES != SETTLE_CYCLES)
+            fail($sformatf("RTL counts are RESET %0d SETTLE %0d, the model's %0d %0d",
+                           dut.RESET_CYCLES, dut.SETTLE_CYCLES, RESET_CYCLES, SETTLE_CYCLES));
     end
 `endif
 
@@ -293,22 +305,22 @@ module visnel_seq_tb;
 
         // en falls in each phase, and the next wake must start from the beginning
         wake_at(60.0, "en falls in the synchroniser");
-        fall_after(1, 40.0, "IDLE");
+        fall_after(1, 40.0, "SYNC");
         sleep_clocks(2);
         full_wake(60.0, "wake after a fall in the synchroniser", 40.0);
 
-        wake_at(60.0, "en falls in BIAS");
-        fall_after(8, 170.0, "BIAS");
+        wake_at(60.0, "en falls early in RESET");
+        fall_after(5, 170.0, "RESET");
         sleep_clocks(2);
-        full_wake(60.0, "wake after a fall in BIAS", 40.0);
+        full_wake(60.0, "wake after an early fall in RESET", 40.0);
 
-        wake_at(60.0, "en falls in RESET");
-        fall_after(22, 40.0, "RESET");
+        wake_at(60.0, "en falls late in RESET");
+        fall_after(18, 40.0, "RESET");
         sleep_clocks(2);
         full_wake(60.0, "wake after a fall in RESET", 170.0);
 
         wake_at(60.0, "en falls in SETTLE");
-        fall_after(40, 170.0, "SETTLE");
+        fall_after(26, 170.0, "SETTLE");
         sleep_clocks(2);
         full_wake(60.0, "wake after a fall in SETTLE", 40.0);
 
@@ -319,7 +331,7 @@ module visnel_seq_tb;
 
         // en low for 20 ns between clock edges, in RESET
         wake_at(60.0, "en low for 20 ns in RESET");
-        fall_after(20, 40.0, "RESET");
+        fall_after(12, 40.0, "RESET");
         #18;
         wake_number++;
         wake_label = "wake straight after 20 ns low in RESET";
@@ -329,7 +341,7 @@ module visnel_seq_tb;
 
         // rst_n pulsed low in SETTLE restarts the wake
         wake_at(60.0, "rst_n falls in SETTLE");
-        repeat (36) @(posedge clk);
+        repeat (25) @(posedge clk);
         #40;
         fall("rst_n", "SETTLE");
         #28;
