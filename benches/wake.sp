@@ -1,13 +1,5 @@
-Visnel wake: three wakes from discharged holds, after a 1.25 ms sleep and after a 10 ms sleep
-.include spice/visnel.spice
-.include spice/visnel_bias.spice
-.include spice/visnel_tia.spice
-.include spice/visnel_ota.spice
-.include spice/visnel_feedback.spice
-.include spice/visnel_fvf.spice
-.include build/seq/visnel_seq.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include benches/include/frontend.spice
+Visnel wake: a wake from discharged holds, then wakes after a 1.25 ms and a 10 ms sleep
+.include setup.spice
 
 * The kit's flip-flops lose state between coarse time points at the default
 * tolerances, and the sequencer then skips counts. Both tolerances together
@@ -20,18 +12,25 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
 * DIGITAL INPUTS
-* Wakes 20 ns after 5 us, 1505 us and 11755 us, each 250 us long. The clock
-* runs from 1 us before each enable edge for 64 cycles, 2.7 us past ready,
-* and is stopped while asleep. After ready the sequencer holds its own
-* clock off, so a running bench clock would reach only its clock gate.
-* Each enable edge comes once the clock edge before it has passed the AND gate,
-* so the sequencer misses that edge and waits a whole clock, its slowest wake.
-ven en_source 0 pwl(0 0 5.02u 0 5.025u {vddd} 255u {vddd} 255.005u 0
+* Each wake lasts 250 us. The clock runs from 1 us before each enable edge for
+* 48 cycles, 3 us past ready, and is stopped while asleep. After ready the
+* sequencer holds its own clock off, so a running bench clock would reach only
+* its clock gate.
+* The first enable edge comes 25 ns before a clock edge, so the synchroniser
+* takes that edge and the held lines get the least time to track before the
+* release. The other two come once the clock edge before them has passed the
+* AND gate, so the sequencer misses that edge and waits a whole clock, and
+* the output settles last.
+* Only the first wake starts with vcm_hold discharged, and in every sleep the
+* clamps pull the other held lines to their rails. The first wake is therefore
+* the held lines' worst. The output's settling starts at the release, long
+* after vcm_hold has settled in any wake, so the two later wakes are its worst.
+ven en_source 0 pwl(0 0 4.97u 0 4.975u {vddd} 254.97u {vddd} 254.975u 0
 + 1505.02u 0 1505.025u {vddd} 1755u {vddd} 1755.005u 0
 + 11755.02u 0 11755.025u {vddd} 12005u {vddd} 12005.005u 0)
-vclk_first clk_source clk_second pulse(0 {vddd} 4u 5n 5n 120n 250n 64)
-vclk_second clk_second clk_third pulse(0 {vddd} 1504u 5n 5n 120n 250n 64)
-vclk_third clk_third 0 pulse(0 {vddd} 11754u 5n 5n 120n 250n 64)
+vclk_first clk_source clk_second pulse(0 {vddd} 4u 5n 5n 120n 250n 48)
+vclk_second clk_second clk_third pulse(0 {vddd} 1504u 5n 5n 120n 250n 48)
+vclk_third clk_third 0 pulse(0 {vddd} 11754u 5n 5n 120n 250n 48)
 vrun clk_run_source 0 {vddd}
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
 xinputs en_source clk_source clk_run_source rst_source en clk rst_n vddd 0 digital_inputs
@@ -51,23 +50,40 @@ xadc out sample sample_b vsample vdda 0 adc_input
 
 .control
 set num_threads=1
-save v(out) v(en) v(ready)
-tran 1u 12010u
+save v(out) v(en) v(ready) v(xdut.fb_short) v(xdut.xcore.vcm_hold) v(xdut.xcore.ib_ota_hold)
++ v(xdut.xcore.xfvf.nhold) v(xdut.xcore.xfvf.phold) v(xdut.xcore.xfvf.cas)
+* Steps of up to 10 us carry the sleeps, and the clock's edges and the
+* tolerances set the steps while awake.
+tran 10u 12010u
 
 * Each figure counts from its enable edge, and each final value is taken
-* 245 us after it.
+* 245 us after it. Every measure is first set to -1, because a failed meas
+* keeps its old value.
 foreach wake 1 2 3
+  let t_en = -1
+  let t_release = -1
+  let t_last = -1
+  let t_ready = -1
   meas tran t_en when v(en)=0.9 rise=$wake
   let t_final = t_en + 245u
   meas tran v_final find v(out) at=$&t_final
   let error_v = abs(v(out) - v_final)
   meas tran t_last when error_v=3m cross=last from=$&t_en to=$&t_final
   meas tran t_ready when v(ready)=0.9 rise=1 from=$&t_en to=$&t_final
+  meas tran t_release when v(xdut.fb_short)=0.9 fall=1 from=$&t_en to=$&t_final
   let settle = (t_last - t_en) * 1e6
   let ready_us = (t_ready - t_en) * 1e6
+  let release_us = (t_release - t_en) * 1e6
+  echo "wake = $wake"
   echo "settle_us = $&settle"
   echo "ready_us = $&ready_us"
   echo "final_v = $&v_final"
+  echo "release_us = $&release_us"
+  foreach line vcm_hold ib_ota_hold xfvf.nhold xfvf.phold xfvf.cas
+    let line_v = -1
+    meas tran line_v find v(xdut.xcore.$line) at=$&t_release
+    echo "release_v $line = $&line_v"
+  end
 end
 
 * FIRST WAKE WAVEFORM

@@ -1,0 +1,26 @@
+Visnel wake: levels of the held lines in the reset phase, with track held high
+.include setup.spice
+
+* SUPPLIES
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+
+* RESET PHASE
+* The bench inductors of the held core short each held node to its reference
+* in the operating point, which is the level that the node tracks.
+vbias bias_level 0 {vddd}
+vamp amp_level 0 {vddd}
+vtrack track_level 0 {vddd}
+vshort short_level 0 {vddd}
+iambient iin 0 dc 1u
+xh vdda 0 vddd iin tia_out out bias_level amp_level track_level short_level held_core
+
+.control
+set num_threads=1
+op
+foreach line vcm_hold ib_ota_hold xfvf.nhold xfvf.phold xfvf.cas
+  let line_v = v(xh.xcore.$line)
+  echo "level_v $line = $&line_v"
+end
+.endc
+.end

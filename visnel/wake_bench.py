@@ -1,0 +1,168 @@
+"""The wake bench: three wakes of the whole macro, and each held line's distance at the release from its level.
+
+Run by signoff as a command bench. It works in $SIGNOFF_DIR, takes the corner's
+models from $SIGNOFF_HEADER and the analog cells from $SIGNOFF_NETLIST, and
+simulates the sequencer's gate netlist with the kit's cell netlists.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TRANSIENT = ROOT / "benches" / "wake.sp"
+LEVELS = ROOT / "benches" / "wake_held.sp"
+SEQUENCER = ROOT / "build" / "seq" / "visnel_seq.spice"
+WAKES = 3
+
+# Held lines as the decks name them inside the core, and the figure of each
+HELD_LINES = {"vcm_hold": "vcm_hold", "ib_ota_hold": "ib_hold", "xfvf.nhold": "nhold", "xfvf.phold": "phold",
+              "xfvf.cas": "cas"}
+WAKE_FIGURES = ["settle_us", "ready_us", "final_v", "release_us"]
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+LINE_VALUE = re.compile(r"^(level_v|release_v) (\S+) = (\S+)\s*$")
+ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid|.*\bmeas\w* .*\bfailed\b)",
+                        re.IGNORECASE)
+
+
+class WakeError(ValueError):
+    """A run that is missing, failed or garbled."""
+
+
+# DECKS
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
+    values = {name: os.environ.get(name, "") for name in names}
+    missing = [name for name, value in values.items() if not value]
+    if missing:
+        raise WakeError(f"{', '.join(missing)} not set, so the wake bench has no corner to run")
+    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
+        if not Path(values[name]).is_file():
+            raise WakeError(f"{name} names {values[name]}, which does not exist")
+    return values
+
+
+def write_setup(folder, header, netlist):
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise WakeError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    if not SEQUENCER.is_file():
+        raise WakeError(f"{SEQUENCER} is missing, so run make seq first")
+    cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
+    (folder / "setup.spice").write_text("\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice/visnel.spice'}",
+        f".include {SEQUENCER}",
+        f".include {cells}",
+        f".include {ROOT / 'benches/include/frontend.spice'}",
+        f".include {ROOT / 'benches/include/held_core.spice'}",
+        ""]))
+
+
+def run_deck(folder, deck):
+    shutil.copy(deck, folder / deck.name)
+    log = folder / (deck.stem + ".log")
+    with log.open("w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0:
+        raise WakeError(f"{log}: ngspice exited with {result.returncode}")
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
+    if errors:
+        raise WakeError(f"{log}: {errors[0]}")
+    return text
+
+
+# RESULTS
+
+def number(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise WakeError(f"{what} is '{text}', not a number") from None
+    if not math.isfinite(value):
+        raise WakeError(f"{what} is {text}")
+    return value
+
+
+def read_levels(text):
+    """Each held line's level in the held core's operating point, in V."""
+    levels = {}
+    for line in text.splitlines():
+        match = LINE_VALUE.match(line)
+        if match and match.group(1) == "level_v":
+            if match.group(2) in levels:
+                raise WakeError(f"the level of {match.group(2)} is printed twice")
+            levels[match.group(2)] = number(match.group(3), f"the level of {match.group(2)}")
+    missing = [name for name in HELD_LINES if name not in levels]
+    if missing:
+        raise WakeError(f"the held core's operating point gives no level for {', '.join(missing)}")
+    return levels
+
+
+def read_wakes(text):
+    """Figures and held-line values at the release of every wake, in the order run."""
+    wakes = []
+    for line in text.splitlines():
+        figure = FIGURE.match(line)
+        value = LINE_VALUE.match(line)
+        if figure and figure.group(1) == "wake":
+            wakes.append({"lines": {}})
+        elif figure and figure.group(1) in WAKE_FIGURES:
+            if not wakes or figure.group(1) in wakes[-1]:
+                raise WakeError(f"{figure.group(1)} is printed outside a wake or twice in one")
+            wakes[-1][figure.group(1)] = number(figure.group(2), f"{figure.group(1)} of wake {len(wakes)}")
+        elif value and value.group(1) == "release_v":
+            if not wakes or value.group(2) in wakes[-1]["lines"]:
+                raise WakeError(f"{value.group(2)} at the release is printed outside a wake or twice in one")
+            wakes[-1]["lines"][value.group(2)] = number(value.group(3), f"{value.group(2)} in wake {len(wakes)}")
+    if len(wakes) != WAKES:
+        raise WakeError(f"the transient printed {len(wakes)} wakes, expected {WAKES}")
+    for index, wake in enumerate(wakes, start=1):
+        missing = [name for name in WAKE_FIGURES if name not in wake]
+        missing += [name for name in HELD_LINES if name not in wake["lines"]]
+        if missing:
+            raise WakeError(f"wake {index} has no {', '.join(missing)}")
+        # A measure that failed was left at -1 by the deck.
+        for name in ["settle_us", "ready_us", "release_us"]:
+            if wake[name] <= 0:
+                raise WakeError(f"wake {index} gives {name} = {wake[name]:g}, so its measure failed")
+    return wakes
+
+
+def report(levels, wakes):
+    for index, wake in enumerate(wakes, start=1):
+        for name in WAKE_FIGURES:
+            print(f"{name} = {wake[name]:.6g}")
+        distances = {}
+        for line, figure in HELD_LINES.items():
+            distances[figure] = abs(wake["lines"][line] - levels[line]) * 1e3
+            print(f"{figure}_mv = {distances[figure]:.4g}")
+        worst = max(distances, key=distances.get)
+        print(f"held_mv = {distances[worst]:.4g}")
+        print(f"wake {index}: worst held line {worst}, {distances[worst]:.4g} mV at the release")
+
+
+def main():
+    try:
+        values = environment()
+        folder = Path(values["SIGNOFF_DIR"])
+        write_setup(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"])
+        levels = read_levels(run_deck(folder, LEVELS))
+        wakes = read_wakes(run_deck(folder, TRANSIENT))
+    except (WakeError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    report(levels, wakes)
+
+
+if __name__ == "__main__":
+    main()
