@@ -128,6 +128,7 @@ ac-plot: layout
 wake-plot: seq layout
 	signoff sim $(CONFIG) wake --corner tt -j 1 --out build/curves/wake
 	$(PYTHON) scripts/plot_wake.py build/curves/wake/spec/wake/tt/wake_first.txt doc/wake_tt.png \
+		--log build/curves/wake/spec/wake/tt/command.log \
 		--title "wake bench, tt, first wake, extracted core"
 
 # NOISE MODEL at the three corners, then its long records and plots

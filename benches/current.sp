@@ -23,12 +23,12 @@ vddd vddd 0 {vddd}
 * Awake from just after 5 us to 50 us, then asleep with the clock still
 * running. en rises 20 ns after the clock edge at 5 us, once it has passed the
 * AND gate, so the sequencer waits a whole clock as in its slowest wake.
-* The clock runs from 4 us for 80 cycles, 7 us past ready, and again from 49 us
+* The clock runs from 4 us for 48 cycles, 3 us past ready, and again from 49 us
 * to the end. Between the two the sequencer holds its own clock off, and the
 * active figure is vdda's alone, so a running bench clock would only cost
 * simulation time there.
 ven en_source 0 pwl(0 0 5.02u 0 5.025u {vddd} 50u {vddd} 50.005u 0)
-vclk_wake clk_source clk_sleep pulse(0 {vddd} 4u 5n 5n 120n 250n 80)
+vclk_wake clk_source clk_sleep pulse(0 {vddd} 4u 5n 5n 120n 250n 48)
 vclk_sleep clk_sleep 0 pulse(0 {vddd} 49u 5n 5n 120n 250n 124)
 vrun clk_run_source 0 {vddd}
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})

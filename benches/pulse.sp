@@ -23,11 +23,11 @@ vddd vddd 0 {vddd}
 * 4 MHz bench clock with 5 ns edges. en rises 20 ns after the clock edge at
 * 5 us, once that edge has passed the AND gate, so the sequencer misses it and
 * waits a whole clock, which makes the wake its slowest.
-* The clock runs from 4 us for 80 cycles, 7 us past ready. After ready the
+* The clock runs from 4 us for 48 cycles, 3 us past ready. After ready the
 * sequencer holds its own clock off, and with ideal supplies and ground a
 * running bench clock would only cost simulation time.
 ven en_source 0 pwl(0 0 5.02u 0 5.025u {vddd})
-vclk clk_source 0 pulse(0 {vddd} 4u 5n 5n 120n 250n 80)
+vclk clk_source 0 pulse(0 {vddd} 4u 5n 5n 120n 250n 48)
 vrun clk_run_source 0 {vddd}
 vrst rst_source 0 pwl(0 0 1u 0 1.005u {vddd})
 xinputs en_source clk_source clk_run_source rst_source en clk rst_n vddd 0 digital_inputs

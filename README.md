@@ -22,11 +22,11 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 
 | block | file | what it holds |
 |---|---|---|
-| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs |
+| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking |
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
-| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep |
-| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the outputs, clock gate, en as asynchronous clear |
+| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, boost diodes beside the reference diodes |
+| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias and vcm_track straight from en |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
@@ -91,11 +91,12 @@ The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), w
 
 | phase | clocks at 4 MHz | outputs |
 |---|---|---|
-| synchronise en | 2 to 3 | all low, fb_short high |
-| bias | 12 | en_bias and vcm_track: the reference starts, the boost charges the vcm hold capacitor, the follower tracks its lines |
-| reset | 16 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
-| settle | 18 | vcm_track and fb_short low: references held, the output moves to vcm + Iamb Rf |
+| synchronise en | 2 to 3 | en_bias and vcm_track follow en at once: the reference starts, vcm and the follower's lines track with their boost branches on |
+| reset | 17 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
+| settle | 12 | vcm_track and fb_short low: every line held and every boost off, the output moves to vcm + Iamb Rf |
 | ready | | ready high, the sequencer's clock stops |
+
+The reference needs no clock, so en_bias is en and rst_n through one gate, and vcm_track is that gate's output while the amplifier is not released. Both start the held lines' tracking at the enable edge, which leaves them 4.78 us before the release when en comes just before a clock edge. The boost branches add a matched multiple of each follower line's reference current into diodes of the same multiple and length, and the bias block switches them off with vcm_track, so they draw nothing after the release or in sleep.
 
 When en falls every enable falls at once, fb_short closes and every flip-flop is cleared, so the next wake starts from the beginning even if the clock was stopped through the sleep.
 

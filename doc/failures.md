@@ -26,12 +26,18 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **55 pA of FVF noise at the input in the first sizing.** The sink's thermal noise dominated. Current was moved into M1 (10 to 14.8 uA) and out of the fold (5 to 2.5 uA), and the cascode line was held as well, which gives 41 pA at tt.
 - **Clamp leakage noise of 5.5 pA at fast_hot.** The off NMOS clamp on the held sink line leaked into the hold capacitor. The clamps were lengthened to L = 4 um, which cuts it to 1.4 pA.
 - **Follower dead after release in the first whole-circuit run (pulse gain 27.7 kOhm at tt).** The follower was enabled with en_amp, so its lines tracked only through the 4 us reset phase. The PMOS line slews from vdda on a 2.5 uA reference, the cascode reference follows it, and the cascode line was held at 0.19 V before its reference had settled. The fold then sat at ground and M2 was off. The follower is now enabled with en_bias, so its lines track through the bias and reset phases (7 us), and the pulse gain is 99.2 kOhm at tt.
+- **Sink and cascode lines 5.5 and 6.8 mV from their levels at the release (slow_cold, en 25 ns before a clock edge).** With the shorter wake the lines track for 4.78 us from the enable edge, and the sink line (3.2 pF and the 1400 um^2 sink) and the PMOS line (three 1000 um^2 gates) slew on 2.5 uA each. The cascode reference follows the PMOS line at about 2.4 times its error. The bias block now adds 10 uA to the sink reference and 5 uA to the load reference while vcm_track is high, into boost diodes of four NMOS and two PMOS units beside the reference diodes. Every line is then within 2 mV of its final value 3.2 us after the enable edge, and within 0.2 mV at the release.
 
 ## Sequencer
 
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
 - **Weak clock driver.** ABC drove the gated clock of every flip-flop from an and2_0. The synthesis script upsizes that gate to and2_4.
 - **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output is a flip-flop or its inverse.
+- **Held lines with 0.9 us to spare and no check (slow_cold).** The lines tracked only from the start of the bias phase, which itself waited for the synchroniser, and nhold, the cascode line and vcm_hold reached 3 mV of their levels 6.0 to 6.1 us after en_bias against a release at 7.0 us. No bench looked at them, since the small-signal benches set every held node through an inductor. en_bias and vcm_track now follow en without the synchroniser, en_amp rises once the request is synchronised, the phases are 17 reset and 12 settle clocks, and the wake bench prints each line's distance at the release from its level in an operating point of the held core.
+- **fb_short low for a moment after en fell (gate netlist in Icarus, 38 failures).** en_bias falls with the request, one flip-flop clear ahead of fb_short, and the bench's feedback-short check read the outputs 10 ps after each change. The analog blocks see a released feedback node with the bias already off for about a nanosecond. The check now skips the ASYNC_NS after the request falls, where the fall check requires the idle outputs.
+- **The reset test found only 4 of 5 outputs unknown before reset.** en_bias comes from en and rst_n through one gate and is known from the first instant. The test now expects the four outputs that come from the state.
+- **Setup slack of -116 ns at both flow corners.** The 10 ns bound from en and rst_n to every load had the 125 ns output delay subtracted on the new combinational paths to en_bias and vcm_track. Those two paths now have their own bound of 135 ns, which leaves the same 10 ns.
+- **en_amp left unconnected in the transistor netlist.** A first RTL drove en_amp and en_bias from the same gate. Yosys wrote one as an assign of the other, and scripts/seq_spice.py does not carry an assign between two ports, so en_amp floated. en_amp is now a flip-flop of its own (the reset phase), so no two outputs share a net.
 - **A stopped clock in sleep would have skipped the next wake-up.** en falling only gated the outputs, and the state returned to IDLE a few clocks later. With the clock stopped first, the next wake found the state still READY and released the amplifier at once. en low now clears every flip-flop asynchronously.
 
 ## Drawn core
