@@ -50,13 +50,12 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 
 | phase | clocks at 4 MHz | what happens |
 |---|---|---|
-| synchronise en | 2 to 3 | every output low, fb_short high |
-| bias | 12 | en_bias and vcm_track high: the reference starts, a boost branch charges the vcm hold capacitor, the follower's lines track |
-| reset | 16 | en_amp high as well: the OTA drives iin to vcm through the 50 kOhm reset path, and its bias line tracks |
-| settle | 18 | vcm_track and fb_short low: every line is held, and out moves to its level with tau = Rf Cf of 0.6 us |
+| synchronise en | 2 to 3 | en_bias and vcm_track high at once: the reference starts, boost branches charge the vcm hold capacitor and the follower's reference lines, the follower's lines track |
+| reset | 17 | en_amp high as well: the OTA drives iin to vcm through the 50 kOhm reset path, and its bias line tracks |
+| settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
 | ready | | ready high and the sequencer stops its own clock |
 
-The output is within 3 mV of its final value 9.58 us after the enable edge at tt and 10.08 us at slow_cold, the worst of three wakes (from discharged holds, after 1.25 ms and after 10 ms of sleep), with the enable edge just after a clock edge. ready rises 12.2 us after the enable edge, so a sample taken after ready has settled. out is not valid before ready: in the reset phase it swings as high as 1.35 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. The output is within 3 mV of its final value 6.83 us after the enable edge at tt and 7.33 us at slow_cold, the worst of three wakes (from discharged holds, after 1.25 ms and after 10 ms of sleep), with the enable edge just after a clock edge. ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
 The plot is the first wake of the wake bench at tt on the extracted core (`make wake-plot`, 2026-12-25).
 
@@ -75,7 +74,7 @@ Every row of the specification at the worst corner. Extracted means the drawn co
 | vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.6, slow_cold | extracted, psrr bench |
 | vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.4 worst | | extracted, psrr bench |
 | vdda to out at 1 MHz | at most -20 dB | -58.0 | -53.5, fast_hot | extracted, psrr bench |
-| wake to within 3 mV | at most 20 us | 9.58 | 10.08, slow_cold | extracted, wake bench, whole circuit |
+| wake to within 3 mV | at most 20 us | 6.83 | 7.33, slow_cold | extracted, wake bench, whole circuit |
 | active current from vdda | at most 150 uA at tt | 119.4 | | extracted, current bench |
 | power-down current, vdda and vddd | at most 200 nA | 28.1 | 41.0, fast_hot | extracted, current bench |
 | LED pulse gain through the macro, tt | 75 to 125 kOhm | 99.2 | | extracted, pulse bench, whole circuit |
@@ -100,7 +99,7 @@ The reflective-sensing gain setting of the specification is not built, so the ma
 | row | stretch | worst, corner | status |
 |---|---|---|---|
 | input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at the crossing of ss, 1.7 V, 85 C with low R and C (171.6 pA) |
-| wake | at most 10 us | 10.08, slow_cold | missed by 0.08 us at slow_cold (9.98 on the schematic) |
+| wake | at most 10 us | 7.33, slow_cold | met, by 2.67 us |
 
 ## Untrimmed errors
 
