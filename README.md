@@ -45,7 +45,8 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.6 | -58.2 | -59.7 at slow_cold |
 | vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | | -61.4 at tt |
 | vdda to output at 1 MHz (dB) | psrr | at most -20 | -58.0 | -55.2 | -53.5 | -54.7 at slow_cold |
-| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10) | 9.58 | 10.08 | 9.14 | 9.98 at slow_cold |
+| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10), project at most 8 | 6.83 | 7.33 | 6.39 | SCHEMATIC_WAKE |
+| held line at the release from its tracked level, worst line and wake (mV) | wake | project at most 2 | 0.014 | 0.077 | 0.026 | SCHEMATIC_HELD |
 | active current (uA) | current | at most 150 at tt | 119.4 | | | 119.6 at tt |
 | power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.4 | 41.0 | 40.9 at fast_hot |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 | 88.7 at fast_hot |
@@ -57,11 +58,13 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | | |
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
-| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast | | | |
+| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | | |
+
+The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, with the same figures as in the table: noise and loop at fast_hot, pulse at tt and current at fast_hot, each on the extracted core.
 
 The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
 
-The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
+The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The wake is 7.33 us at slow_cold, its worst corner, which meets the stretch of 10 us and the project's own 8 us. It is the release, 4.98 us after the enable edge when the synchroniser waits a whole clock, plus 2.34 us of Rf Cf settling. The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs the three wakes, the first with en 25 ns before a clock edge, where the lines get the least time to track, and the other two with en just after one, where the output settles last. Every held line is within 0.08 mV of its level at the release in every wake and at every corner, against the project's 2 mV.
 
 The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 61.0 dB on average at tt and 58.6 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md. In the CI run of the table both configurations end SIGNOFF PASS, and the three planted faults of signoff/visnel.toml and the layout fault of signoff/visnel_tia.toml are each caught.
 
@@ -123,7 +126,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make seqbench, make seqreset | the sequencer's testbench and reset test in Icarus, RTL and gate netlist | seconds |
 | make seqflow | the sequencer through the stock OpenROAD flow, in build/seqflow/work | about 2.5 minutes |
 | make gain-mismatch | the ac bench over 10 mismatch samples at each corner | about a minute |
-| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 30 minutes |
+| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 5 minutes |
 | make noise-terms | noise by block on the schematic at tt | a few seconds |
 | make fvf-noise | the follower's noise by device at tt | a few seconds |
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
