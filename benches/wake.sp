@@ -18,13 +18,17 @@ vddd vddd 0 {vddd}
 * its clock gate.
 * The first enable edge comes 25 ns before a clock edge, so the synchroniser
 * takes that edge and the held lines get the least time to track before the
-* release. The other two come once the clock edge before them has passed the
-* AND gate, so the sequencer misses that edge and waits a whole clock, and
-* the output settles last.
-* Only the first wake starts with vcm_hold discharged, and in every sleep the
-* clamps pull the other held lines to their rails. The first wake is therefore
-* the held lines' worst. The output's settling starts at the release, long
-* after vcm_hold has settled in any wake, so the two later wakes are its worst.
+* release, 4.78 us. The other two come once the clock edge before them has
+* passed the AND gate, so the sequencer misses that edge and waits a whole
+* clock, and the release and the output's settling come 0.2 us later.
+* Only the first wake starts with vcm_hold discharged, the furthest any held
+* line starts from its level, since the clamps pull the other lines to their
+* rails in every sleep. It therefore takes the phase that gives the lines the
+* least time. The output's settling runs from the release and does not depend
+* on the kind of wake, so the two later wakes give its worst. A discharged wake
+* with en just after a clock edge settled in 7.323 us with its held lines
+* within 0.073 mV at slow_cold on the extracted core, inside what the two
+* later wakes print (7.33 us, 0.077 mV).
 ven en_source 0 pwl(0 0 4.97u 0 4.975u {vddd} 254.97u {vddd} 254.975u 0
 + 1505.02u 0 1505.025u {vddd} 1755u {vddd} 1755.005u 0
 + 11755.02u 0 11755.025u {vddd} 12005u {vddd} 12005.005u 0)
