@@ -53,16 +53,16 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.2 | | 105.4 at slow_cold |
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 | 83.4 at fast_hot |
 | follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 | 53.5 at fast_hot |
-| reference start-up from the enable edge (us) | startup | at most 10 | 0.90 | 1.07 | 0.76 | 1.07 at slow_cold |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.11 | 1.32 | 0.93 | 1.32 at slow_cold |
 | model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 | |
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | | |
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
 | sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | | |
 
-The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, with the same figures as in the table: noise and loop at fast_hot, pulse at tt and current at fast_hot, each on the extracted core.
+The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, with the same figures as in the table: noise and loop at fast_hot, pulse at tt and current at tt and fast_hot, each on the extracted core. The reference starts about 0.2 us later than before, because the boost branches add gate capacitance to its two lines, and the start-up rows come from the startup bench run after the change.
 
-The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
+The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
 
 The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The wake is 7.33 us at slow_cold, its worst corner, which meets the stretch of 10 us and the project's own 8 us. It is the release, 4.98 us after the enable edge when the synchroniser waits a whole clock, plus 2.34 us of Rf Cf settling. The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs the three wakes, the first with en 25 ns before a clock edge, where the lines get the least time to track, and the other two with en just after one, where the output settles last. Every held line is within 0.08 mV of its level at the release in every wake and at every corner, against the project's 2 mV.
 

@@ -82,7 +82,7 @@ Every row of the specification at the worst corner. Extracted means the drawn co
 | saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.2, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
 | follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
-| reference start-up | at most 10 us | 0.90 | 1.07, slow_cold | extracted, startup bench |
+| reference start-up | at most 10 us | 1.11 | 1.32, slow_cold | extracted, startup bench |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
