@@ -21,9 +21,12 @@ xccomp vdda gate sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ dominant pole, keeps the
 * REFERENCE DIODES
 xmrefp ibp ibp vdda vdda sky130_fd_pr__pfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ PMOS unit, 2.5 uA
 xmrefn ibn ibn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ NMOS unit, 2.5 uA
+
 * BOOST DIODES
 * The bias block's boost adds 10 uA to ibn and 5 uA to ibp while the lines track. Each boost diode is
 * joined only while track is high, so a reference line outside tracking sits at its unit's level.
+* Every unit added to a line brings a unit's gate area with it, so four and two units were taken,
+* which leave each line within 0.02 mV of its level at the release at slow_cold.
 xmrefn_boost nboost ibn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ four NMOS units for the 10 uA boost, so ibn keeps its level
 xswn_boost ibn track nboost vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ drain side, its drop leaves the diode saturated
 xmrefp_boost pboost ibp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=20 nf=2 ad=29 as=29 pd=200.6 ps=200.6 $ two PMOS units for the 5 uA boost, so ibp keeps its level

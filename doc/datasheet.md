@@ -63,7 +63,7 @@ The plot is the first wake of the wake bench at tt on the extracted core (`make 
 
 ## Results
 
-Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run.
+Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run. The wake, start-up and release-step figures are from `signoff sim` runs of the same configurations made after the wake was shortened (2026-12-26).
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -111,7 +111,7 @@ No trim exists, so every error below stands as the macro is built.
 | transimpedance over mismatch | sigma 0.20 kOhm at tt, 0.22 at slow_cold, 0.24 at fast_hot; 88.2 to 109.0 kOhm over 10 samples at each corner | extracted, `make gain-mismatch` |
 | output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.722 V at fast_hot | extracted, model bench's operating point |
 | vcm | 0.301 V at tt, 0.258 V at slow_cold, 0.355 V at fast_hot | extracted, model bench's operating point |
-| output step at release, the same every wake | -259 uV at tt, -213 uV at slow_cold, -497 uV at fast_hot | extracted, model bench's release run |
+| output step at release, the same every wake | -260 uV at tt, -215 uV at slow_cold, -467 uV at fast_hot | extracted, model bench's release run |
 | output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model |
 
 The transimpedance tracks the res_high_po sheet resistance, so the gain over corners is that of Rf. The output level at zero light follows vcm, which is PTAT, plus the follower's Vsg. The release step and the sampled offset are the same in the ambient and LED samples of one wake and cancel in their difference.

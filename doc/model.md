@@ -69,7 +69,7 @@ Run of `make record`, 2026-12-25, extracted core:
 | largest errors, share of the error power | vddd ripple at 1.2 MHz 33%, OTA thermal 20%, ADC kT/C 13%, follower 12%, shot noise 16% | vddd ripple 46%, ADC kT/C 17%, shot noise 21% | vddd ripple 28%, OTA thermal 25%, follower 18%, ADC kT/C 11% |
 | gain vdda to out at 217 Hz and 1.2 MHz (dB) | -57.7, -56.8 | -56.6, -53.4 | -58.2, -52.6 |
 | gain vddd to out at 217 Hz and 1.2 MHz (dB) | -65.1, -62.4 | -64.5, -62.9 | -65.7, -61.7 |
-| output step at release (uV) | -259 | -213 | -497 |
+| output step at release (uV) | -260 | -215 | -467 |
 | output offset per wake from the hold capacitors' kT/C, rms (uV) | 18.5 | 17.3 | 20.0 |
 
 The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The vddd ripple reaches out through the enable lines, which are driven from vddd and sit on the gates of the track switches beside the held lines. An integrator who expects more than a few tens of mV on vddd at MHz should filter the enables' supply or the ADC's input.
