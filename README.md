@@ -45,8 +45,8 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.6 | -58.2 | -59.7 at slow_cold |
 | vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | | -61.4 at tt |
 | vdda to output at 1 MHz (dB) | psrr | at most -20 | -58.0 | -55.2 | -53.5 | -54.7 at slow_cold |
-| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10), project at most 8 | 6.83 | 7.33 | 6.39 | SCHEMATIC_WAKE |
-| held line at the release from its tracked level, worst line and wake (mV) | wake | project at most 2 | 0.014 | 0.077 | 0.026 | SCHEMATIC_HELD |
+| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10), project at most 8 | 6.83 | 7.33 | 6.39 | 7.23 at slow_cold |
+| held line at the release from its tracked level, worst line and wake (mV) | wake | project at most 2 | 0.014 | 0.077 | 0.026 | 0.046 at slow_cold |
 | active current (uA) | current | at most 150 at tt | 119.4 | | | 119.6 at tt |
 | power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.4 | 41.0 | 40.9 at fast_hot |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 | 88.7 at fast_hot |
