@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **55 pA of FVF noise at the input in the first sizing.** The sink's thermal noise dominated. Current was moved into M1 (10 to 14.8 uA) and out of the fold (5 to 2.5 uA), and the cascode line was held as well, which gives 41 pA at tt.
 - **Clamp leakage noise of 5.5 pA at fast_hot.** The off NMOS clamp on the held sink line leaked into the hold capacitor. The clamps were lengthened to L = 4 um, which cuts it to 1.4 pA.
 - **Follower dead after release in the first whole-circuit run (pulse gain 27.7 kOhm at tt).** The follower was enabled with en_amp, so its lines tracked only through the 4 us reset phase. The PMOS line slews from vdda on a 2.5 uA reference, the cascode reference follows it, and the cascode line was held at 0.19 V before its reference had settled. The fold then sat at ground and M2 was off. The follower is now enabled with en_bias, so its lines track through the bias and reset phases (7 us), and the pulse gain is 99.2 kOhm at tt.
-- **Sink and cascode lines 5.5 and 6.8 mV from their levels at the release (slow_cold, en 25 ns before a clock edge).** With the shorter wake the lines track for 4.78 us from the enable edge, and the sink line (3.2 pF and the 1400 um^2 sink) and the PMOS line (three 1000 um^2 gates) slew on 2.5 uA each. The cascode reference follows the PMOS line at about 2.4 times its error. The bias block now adds 10 uA to the sink reference and 5 uA to the load reference while vcm_track is high, into boost diodes of four NMOS and two PMOS units beside the reference diodes. Every line is then within 2 mV of its final value 3.5 us after the enable edge, and within 0.2 mV at the release.
+- **Sink and cascode lines 5.5 and 6.8 mV from their levels at the release (slow_cold, en 25 ns before a clock edge).** With the shorter wake the lines track for 4.78 us from the enable edge, and the sink line (3.2 pF and the 1400 um^2 sink) and the PMOS line (three 1000 um^2 gates) slew on 2.5 uA each. The cascode reference follows the PMOS line at about 2.4 times its error. The bias block now adds 10 uA to the sink reference and 5 uA to the load reference while vcm_track is high, into boost diodes of four NMOS and two PMOS units beside the reference diodes. Every line is then within 2 mV of its final value 3.5 us after the enable edge (schematic), and within 0.08 mV of its level at the release in every wake (extracted core, wake bench).
 - **Noise of 199 pA and a follower margin of 60.2 degrees at fast_hot (extracted core), with the first boost diodes.** The boost diodes sat on ibn and ibp for good, so outside tracking each reference line carried its 2.5 uA over five or three units and sat below its unit's level. The small-signal benches give each held node the DC level of its reference through the bench inductor, so they biased the follower's sink and load at a fraction of their current. Each boost diode is now joined through an NMOS switch on track, which gives 169.1 pA and 53.4 degrees at fast_hot, as before the boosts.
 
 ## Sequencer
