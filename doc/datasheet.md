@@ -57,7 +57,7 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 
 en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. The output is within 3 mV of its final value 6.83 us after the enable edge at tt and 7.33 us at slow_cold, the worst of three wakes (from discharged holds, after 1.25 ms and after 10 ms of sleep), with the enable edge just after a clock edge. ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
-The plot is the first wake of the wake bench at tt on the extracted core (`make wake-plot`, 2026-12-25).
+The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26).
 
 ![wake at tt](wake_tt.png)
 
