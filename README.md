@@ -60,7 +60,7 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
 | sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | | |
 
-The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, with the same figures as in the table: noise and loop at fast_hot, pulse at tt and current at tt and fast_hot, each on the extracted core. The reference starts about 0.2 us later than before, because the boost branches add gate capacitance to its two lines, and the start-up rows come from the startup bench run after the change.
+The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, each on the extracted core. Noise and loop at fast_hot and the pulse gain at tt gave the figures of the table, the active current at tt was 119.3 uA, and the power-down current was 28.0 nA at tt and 39.0 nA at fast_hot. The reference starts about 0.2 us later than before, because the boost branches add gate capacitance to its two lines, and the start-up rows come from the startup bench run after the change.
 
 The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
 
