@@ -153,4 +153,4 @@ The whole-circuit decks spend most of their time on the bench clock's edges, abo
 
 ![pulse bench at tt](doc/pulse_tt.png)
 
-The plot is the pulse bench at tt on the extracted core (`make pulse`, 2026-12-25). en rises 20 ns after the clock edge at 5 us and ready follows 12.23 us later. The LED pulse lasts from 40 to 60 us over 1 uA of ambient light. The ADC samples the ambient level from 30 to 34 us and the pulse from 52 to 56 us, inside the LED pulse, and the gain is the difference of the two samples over the 2 uA step.
+The plot is the pulse bench at tt on the extracted core (`make pulse`, 2026-12-26). en rises 20 ns after the clock edge at 5 us and ready follows 7.98 us later. The LED pulse lasts from 40 to 60 us over 1 uA of ambient light. The ADC samples the ambient level from 30 to 34 us and the pulse from 52 to 56 us, inside the LED pulse, and the gain is the difference of the two samples over the 2 uA step.
