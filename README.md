@@ -22,12 +22,14 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 
 | block | file | what it holds |
 |---|---|---|
-| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs |
+| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking |
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep |
 | enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
 | sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the outputs, clock gate, en as asynchronous clear |
+| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, boost diodes beside the reference diodes |
+| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias and vcm_track straight from en |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
@@ -46,23 +48,27 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.6 | -58.2 | -59.7 at slow_cold |
 | vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | | -61.4 at tt |
 | vdda to output at 1 MHz (dB) | psrr | at most -20 | -58.0 | -55.2 | -53.5 | -54.7 at slow_cold |
-| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10) | 9.58 | 10.08 | 9.14 | 9.98 at slow_cold |
+| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10), project at most 8 | 6.83 | 7.33 | 6.39 | 7.23 at slow_cold |
+| held line at the release from its tracked level, worst line and wake (mV) | wake | project at most 2 | 0.014 | 0.077 | 0.026 | 0.046 at slow_cold |
 | active current (uA) | current | at most 150 at tt | 119.4 | | | 119.6 at tt |
 | power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.4 | 41.0 | 40.9 at fast_hot |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 | 88.7 at fast_hot |
 | saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.2 | | 105.4 at slow_cold |
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 | 83.4 at fast_hot |
 | follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 | 53.5 at fast_hot |
-| reference start-up from the enable edge (us) | startup | at most 10 | 0.90 | 1.07 | 0.76 | 1.07 at slow_cold |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.11 | 1.32 | 0.93 | 1.32 at slow_cold |
 | model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 | |
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | | |
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
-| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast | | | |
+| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | | |
 
 The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner (by 3.6 us at the least), so its start_us prints 0 and lead_us prints the lead (startup bench, 2026-12-26).
+The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, each on the extracted core. Noise and loop at fast_hot and the pulse gain at tt gave the figures of the table, the active current at tt was 119.3 uA, and the power-down current was 28.0 nA at tt and 39.0 nA at fast_hot. The reference starts about 0.2 us later than before, because the boost branches add gate capacitance to its two lines, and the start-up rows come from the startup bench run after the change.
 
-The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The stretch wake row is missed at slow_cold, 10.08 us against 10 us on the extracted core (9.98 us on the schematic), since the enable edge now comes just after a clock edge and the synchroniser waits a whole clock. The wake is set by the sequencer's counts (bias, reset) and the Rf Cf settling after release, and no attempt to shorten it has been made yet.
+The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
+
+The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The wake is 7.33 us at slow_cold, its worst corner, which meets the stretch of 10 us and the project's own 8 us. It is the release, 4.98 us after the enable edge when the synchroniser waits a whole clock, plus 2.34 us of Rf Cf settling. The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs the three wakes, the first with en 25 ns before a clock edge, where the lines get the least time to track, and the other two with en just after one, where the output settles last. Every held line is within 0.08 mV of its level at the release in every wake and at every corner, against the project's 2 mV.
 
 The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 62.8 dB on average at tt and 60.1 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md. In the CI run of the table both configurations end SIGNOFF PASS, and the three planted faults of signoff/visnel.toml and the layout fault of signoff/visnel_tia.toml are each caught.
 
@@ -105,11 +111,12 @@ The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), w
 
 | phase | clocks at 4 MHz | outputs |
 |---|---|---|
-| synchronise en | 2 to 3 | all low, fb_short high |
-| bias | 12 | en_bias and vcm_track: the reference starts, the boost charges the vcm hold capacitor, the follower tracks its lines |
-| reset | 16 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
-| settle | 18 | vcm_track and fb_short low: references held, the output moves to vcm + Iamb Rf |
+| synchronise en | 2 to 3 | en_bias and vcm_track follow en at once: the reference starts, vcm and the follower's lines track with their boost branches on |
+| reset | 17 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
+| settle | 12 | vcm_track and fb_short low: every line held and every boost off, the output moves to vcm + Iamb Rf |
 | ready | | ready high, the sequencer's clock stops |
+
+The reference needs no clock, so en_bias is en and rst_n through one gate, and vcm_track is that gate's output while the amplifier is not released. Both start the held lines' tracking at the enable edge, which leaves them 4.78 us before the release when en comes just before a clock edge. The boost branches add a matched multiple of each follower line's reference current into diodes of the same multiple and length, and the bias block switches them off with vcm_track, so they draw nothing after the release or in sleep.
 
 When en falls every enable falls at once, fb_short closes and every flip-flop is cleared, so the next wake starts from the beginning even if the clock was stopped through the sleep.
 
@@ -136,7 +143,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make seqbench, make seqreset | the sequencer's testbench and reset test in Icarus, RTL and gate netlist | seconds |
 | make seqflow | the sequencer through the stock OpenROAD flow, in build/seqflow/work | about 2.5 minutes |
 | make gain-mismatch | the ac bench over 10 mismatch samples at each corner | about a minute |
-| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 30 minutes |
+| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 5 minutes |
 | make noise-terms | noise by block on the schematic at tt | a few seconds |
 | make fvf-noise | the follower's noise by device at tt | a few seconds |
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
@@ -163,4 +170,4 @@ The whole-circuit decks spend most of their time on the bench clock's edges, abo
 
 ![pulse bench at tt](doc/pulse_tt.png)
 
-The plot is the pulse bench at tt on the extracted core (`make pulse`, 2026-12-25). en rises 20 ns after the clock edge at 5 us and ready follows 12.23 us later. The LED pulse lasts from 40 to 60 us over 1 uA of ambient light. The ADC samples the ambient level from 30 to 34 us and the pulse from 52 to 56 us, inside the LED pulse, and the gain is the difference of the two samples over the 2 uA step.
+The plot is the pulse bench at tt on the extracted core (`make pulse`, 2026-12-26). en rises 20 ns after the clock edge at 5 us and ready follows 7.98 us later. The LED pulse lasts from 40 to 60 us over 1 uA of ambient light. The ADC samples the ambient level from 30 to 34 us and the pulse from 52 to 56 us, inside the LED pulse, and the gain is the difference of the two samples over the 2 uA step.

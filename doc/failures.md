@@ -26,6 +26,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **55 pA of FVF noise at the input in the first sizing.** The sink's thermal noise dominated. Current was moved into M1 (10 to 14.8 uA) and out of the fold (5 to 2.5 uA), and the cascode line was held as well, which gives 41 pA at tt.
 - **Clamp leakage noise of 5.5 pA at fast_hot.** The off NMOS clamp on the held sink line leaked into the hold capacitor. The clamps were lengthened to L = 4 um, which cuts it to 1.4 pA.
 - **Follower dead after release in the first whole-circuit run (pulse gain 27.7 kOhm at tt).** The follower was enabled with en_amp, so its lines tracked only through the 4 us reset phase. The PMOS line slews from vdda on a 2.5 uA reference, the cascode reference follows it, and the cascode line was held at 0.19 V before its reference had settled. The fold then sat at ground and M2 was off. The follower is now enabled with en_bias, so its lines track through the bias and reset phases (7 us), and the pulse gain is 99.2 kOhm at tt.
+- **Sink and cascode lines 5.5 and 6.8 mV from their levels at the release (slow_cold, en 25 ns before a clock edge).** With the shorter wake the lines track for 4.78 us from the enable edge, and the sink line (3.2 pF and the 1400 um^2 sink) and the PMOS line (three 1000 um^2 gates) slew on 2.5 uA each. The cascode reference follows the PMOS line at about 2.4 times its error. The bias block now adds 10 uA to the sink reference and 5 uA to the load reference while vcm_track is high, into boost diodes of four NMOS and two PMOS units beside the reference diodes. Every line is then within 2 mV of its final value 3.5 us after the enable edge (schematic), and within 0.08 mV of its level at the release in every wake (extracted core, wake bench).
+- **Noise of 199 pA and a follower margin of 60.2 degrees at fast_hot (extracted core), with the first boost diodes.** The boost diodes sat on ibn and ibp for good, so outside tracking each reference line carried its 2.5 uA over five or three units and sat below its unit's level. The small-signal benches give each held node the DC level of its reference through the bench inductor, so they biased the follower's sink and load at a fraction of their current. Each boost diode is now joined through an NMOS switch on track, which gives 169.1 pA and 53.4 degrees at fast_hot, as before the boosts.
 
 ## Enable lines
 
@@ -41,6 +43,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
 - **Weak clock driver.** ABC drove the gated clock of every flip-flop from an and2_0. The synthesis script upsizes that gate to and2_4.
 - **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output is a flip-flop or its inverse.
+- **Held lines with 0.9 us to spare and no check (slow_cold).** The lines tracked only from the start of the bias phase, which itself waited for the synchroniser, and nhold, the cascode line and vcm_hold reached 3 mV of their levels 6.0 to 6.1 us after en_bias against a release at 7.0 us. No bench looked at them, since the small-signal benches set every held node through an inductor. en_bias and vcm_track now follow en without the synchroniser, en_amp rises once the request is synchronised, the phases are 17 reset and 12 settle clocks, and the wake bench prints each line's distance at the release from its level in an operating point of the held core.
+- **fb_short low for a moment after en fell (gate netlist in Icarus, 38 failures).** en_bias falls with the request, one flip-flop clear ahead of fb_short, and the bench's feedback-short check read the outputs 10 ps after each change. The analog blocks see a released feedback node with the bias already off for about a nanosecond. The check now skips the ASYNC_NS after the request falls, where the fall check requires the idle outputs.
+- **The reset test found only 4 of 5 outputs unknown before reset.** en_bias comes from en and rst_n through one gate and is known from the first instant. The test now expects the four outputs that come from the state.
+- **Setup slack of -116 ns at both flow corners.** The 10 ns bound from en and rst_n to every load had the 125 ns output delay subtracted on the new combinational paths to en_bias and vcm_track. Those two paths now have their own bound of 135 ns, which leaves the same 10 ns.
+- **en_amp left unconnected in the transistor netlist.** A first RTL drove en_amp and en_bias from the same gate. Yosys wrote one as an assign of the other, and scripts/seq_spice.py does not carry an assign between two ports, so en_amp floated. en_amp is now a flip-flop of its own (the reset phase), so no two outputs share a net.
 - **A stopped clock in sleep would have skipped the next wake-up.** en falling only gated the outputs, and the state returned to IDLE a few clocks later. With the clock stopped first, the next wake found the state still READY and released the amplifier at once. en low now clears every flip-flop asynchronously.
 
 ## Drawn core
@@ -52,6 +59,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Benches
 
 - **The wake bench ran out of its 45 minutes on the extracted core at tt.** ngspice takes about 100 time steps for each cycle of the bench clock, because every 5 ns edge is resolved at the tolerances that the kit's flip-flops need, so the whole-circuit decks spend most of their time on clock cycles that change nothing after ready. A 12 us slice of the pulse deck took 390 s on the extracted core against 296 s on the schematic. The bench clock now runs in bursts that end a few microseconds after ready (64 cycles a wake in the wake bench, 80 cycles in the pulse bench). The current bench stops its clock only between ready and 1 us before en falls, because its power-down figure must include the clock gate's input toggling in sleep, and its active figure is vdda's alone. The decks use the KLU solver, which gave the same waveforms to within 1 uV in 21% less time. At tt on the extracted core the pulse bench now takes 10 minutes (30 before) and the current bench 14 minutes (31 before) with the same figures, and the time-outs are 90 minutes for the wake and current benches and 60 for the pulse bench.
+- **The wake bench spent half its time asleep.** `tran 1u 12010u` capped every step at 1 us, so the 11.5 ms of sleep with the clock stopped cost about 12,000 steps of the whole circuit, as many as its 192 clock cycles. The step cap is now 10 us, which the clock's edges and the tolerances override while awake, and with the shorter wake each burst is 48 cycles. On the extracted core on this machine the bench took 8 min 47 s at tt, 9 min 58 s at slow_cold and 8 min 27 s at fast_hot before (each alone beside other runs), and 4 min 57 s, 5 min 22 s and 5 min 28 s after (three corners in parallel with a fourth run), with the held core's operating point included.
 - **Headroom copies of the OTA out of date.** The headroom bench reads the extracted OTA through kit copies of its devices, and the mirror's copies were still W/L = 12/12 after the OTA's mirror went to 24/12, so the bench read a device that no longer existed. The copies were resized, and a test now compares each copy with its device in the OTA's netlist.
 
 - **The slow-ramp start-up printed 0 us at every corner.** The time counted from the end of the 100 us ramp and a negative time was clamped to zero. It now counts from vdda crossing 1.7 V, and a 1 ms ramp runs beside the 100 us one. The reference is within 5% before that crossing at every corner, 12.9 us before it on the 100 us ramp and 113.5 us on the 1 ms ramp at tt, and 3.6 us and 19.0 us at the least, both with 1.95 V and -20 C (startup bench, schematic). signoff fails a negative figure under a lone max, so start_us prints 0 there and lead_us prints the lead.
