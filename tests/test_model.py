@@ -319,9 +319,15 @@ def test_cells_of_the_core_come_from_the_netlist():
         check_cells(TOP, ".subckt visnel_bias a b\n.ends\n")
 
 
-def test_top_level_cells_are_the_three_blocks():
+def test_top_level_cells_are_the_four_blocks():
     from visnel.model_bench import ROOT
-    assert core_cells((ROOT / "spice/visnel.spice").read_text()) == {"visnel_bias", "visnel_tia", "visnel_fvf"}
+    assert core_cells((ROOT / "spice/visnel.spice").read_text()) == {"visnel_bias", "visnel_tia", "visnel_fvf",
+                                                                     "visnel_levels"}
+
+
+def test_continued_instance_line_names_its_cell():
+    top = ".subckt visnel_core a b\nxone a b\n+ c d visnel_one\nxtwo a b visnel_two\n.ends visnel_core\n"
+    assert core_cells(top) == {"visnel_one", "visnel_two"}
 
 
 def test_inner_net_follows_the_netlist_spelling():

@@ -61,7 +61,7 @@ def core_cells(top_text):
     """Subcircuits that visnel_core instantiates, kit devices left out."""
     inside = False
     cells = set()
-    for line in top_text.splitlines():
+    for line in re.sub(r"\n\s*\+", " ", top_text).splitlines():
         fields = line.split("$", 1)[0].split()
         if not fields:
             continue

@@ -20,7 +20,7 @@ from visnel.model import (BOLTZMANN, CHARGE, ModelError, Parameters, interpolate
 AMBIENT_SAMPLE = 34e-6
 LED_SAMPLE = 56e-6
 ENABLE_EDGE = 5.02e-6
-RELEASE_DELAY = 7.7e-6  # sequencer's release after the enable edge
+RELEASE_DELAY = 4.98e-6  # sequencer's release after the enable edge
 
 ADC_CAPACITANCE = 2e-12
 RECORD_SEED = 1
