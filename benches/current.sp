@@ -40,10 +40,13 @@ iambient iin 0 1u
 xdiode iin 0 photodiode
 
 * MACRO AND ADC INPUT
-* The kit buffers that drive the macro's inputs are supplied apart, so that
-* vddd carries the sequencer alone.
+* The macro's vddd has a source of its own, so its current is the
+* sequencer's alone and not that of the kit buffers driving its inputs. A
+* 0 V meter in series with vddd did the same, but with the enable buffers in
+* the core KLU then crawled at about 1 us of simulated time a minute and
+* stopped on a too-small time step at slow_cold.
 xdut vdda 0 vddd_macro iin out en clk rst_n ready visnel
-vmeter vddd vddd_macro 0
+vmeter vddd_macro 0 {vddd}
 vsample sample_source 0 {vddd}
 xsample sample_source sample sample_b vddd 0 sample_control
 xadc out sample sample_b vsample vdda 0 adc_input
@@ -59,7 +62,7 @@ let active = -q_active / 20u * 1e6
 meas tran q_vdda integ i(vdda) from=60u to=80u
 meas tran q_vddd integ i(vmeter) from=60u to=80u
 let pd_vdda = -q_vdda / 20u * 1e9
-let pd_vddd = q_vddd / 20u * 1e9
+let pd_vddd = -q_vddd / 20u * 1e9
 let pd = pd_vdda + pd_vddd
 echo "active_ua = $&active"
 echo "powerdown_na = $&pd"

@@ -219,3 +219,162 @@ extracted core unless the schematic is named.
        an error if it is unset and exports it otherwise.
      - CI, which runs every deck through make with PDK_ROOT from its
        environment.
+
+Review of the signed-off macro
+------------------------------
+
+The macro with every row of the specification met (extracted visnel_tia,
+schematic bias block and follower) was read netlist by netlist, its drawn core
+was measured from the GDS and the extracted netlist, and the short benches ran
+at 42 crossings on the extracted core. D1, D2 and D7 are mended in the
+circuit, the benches and the model. D3 to D6 belong to the drawn cells, which
+are redrawn later, and stand in signoff/pending until then. Figures in the
+last column are from the extracted core unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The switch on each held line's enable sat next to the held node and
+       stayed on while the amplifier measured, so about 10 fF of channel
+       coupled vddd onto nhold and ib_hold. vddd to out was -62.4 dB at
+       1.2 MHz at tt, the largest error of the per-pulse SNR.
+     - serious
+     - In every held line the enable switch sits on the reference side and
+       the track switch next to the held node. Every sequencer line that
+       reaches an analog gate is buffered onto vdda inside visnel_core
+       (spice/visnel_levels.spice), with l = 1 devices so that the buffers
+       draw no static current when vddd is above or below vdda.
+     - The project rows psrr_vddd_1k and psrr_vddd_1m (at most -80 dB at
+       every corner, psrr bench). The planted fault
+       levels_short_input_stage, a buffer input stage at minimum length,
+       is caught by the levels row. The old switch order on one line alone
+       is not caught by the vddd rows, because the buffers alone keep vddd
+       near -100 dB at 1.2 MHz.
+   * - D2
+     - The held lines reached 3 mV of their levels 4.7 to 6.1 us after
+       en_bias at slow_cold, against a release 7.0 us after it, and no bench
+       checked them.
+     - serious
+     - en_bias and vcm_track follow en without the synchroniser, the
+       follower's reference lines get boost branches of 10 and 5 uA into
+       matched diodes while tracking, and the reset phase is 17 clocks with
+       a settle phase of 12.
+     - The wake bench takes each held line's level from an operating point
+       of the held core and prints its distance at the release in every
+       wake, the first with en 25 ns before a clock edge and the other two
+       just after one. The project rows held_lines (at most 2 mV) and
+       wake_worst_phase (at most 8 us) at every corner.
+   * - D3
+     - Cf's top plate line (iin) runs the cell's width 0.21 um inside its
+       edge with nothing above Cf, so a top-level metal5 line adds about
+       15 fF to the summing node.
+     - serious
+     - Planned: iin inside the cell under a vssa metal5 shield, ports on
+       the boundary, a LEF with obstructions.
+     - Not covered yet. The redraw of visnel_tia is later work and stands in
+       signoff/pending (review_d3_summing_node).
+   * - D4
+     - The pair and Rf have no guard rings and the capacitor block has no
+       substrate tie.
+     - serious
+     - Planned: double guard rings and ties around the capacitor arrays.
+     - Not covered yet, in signoff/pending (review_d4_guard_rings).
+   * - D5
+     - signoff runs no antenna rules, Magic checks the tap distance at
+       15 um only, and two capacitor units exceed the generator's 30 um.
+     - moderate
+     - Planned: Magic's antenna check as a command bench of each drawn cell,
+       the tap distance printed by each layout script, units of 30 um or
+       less.
+     - Not covered yet, in signoff/pending (review_d5_antenna_taps).
+   * - D6
+     - The drawn core is 32,880 um^2 for 9,159 um^2 of devices.
+     - moderate
+     - Planned: capacitors beside the devices they serve, the mirror in two
+       rows, local routing.
+     - Not covered yet, in signoff/pending (review_d6_area).
+   * - D7
+     - The start-up from a slow supply ramp printed 0 us at every corner,
+       the model left out the reset switch's injection at release, and the
+       long record passed supply ripple to the sample without the sampling
+       network.
+     - moderate
+     - The startup bench counts the ramp cases (100 us and 1 ms) from vdda
+       crossing 1.7 V and prints how long before that crossing the reference
+       was within 5% (lead_us). The model bench releases the reset switch
+       as the sequencer does and carries its injection, settling with the
+       measured loop time constant, and the record passes ripple through
+       the measured sampling transfer.
+     - The startup bench at every corner, the model bench (reset_injection_uv,
+       release_tau_us) and ``make record``, with the tests of the model.
+
+Review of the second gain setting and the drawn macro
+-----------------------------------------------------
+
+The plan's sections on the 400 kOhm setting, the quiet enables, the held
+lines and the drawn macro were reviewed by reading. P3 and P5 bear on the
+work built now. P1, P2 and P4 are covered as the 400 kOhm setting and the
+drawn macro are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Drawn as plain metal in one flat extraction, the two loop-break
+       straps become wire and the loop bench loses both break points.
+     - serious
+     - Planned: each strap drawn as a metal1 resistor of the schematic's
+       size, extracted as res_generic_m1.
+     - Not covered yet. The core is not assembled, and both straps stay
+       schematic devices in spice/visnel.spice and spice/visnel_fvf.spice.
+       In signoff/pending (review_p1_loop_straps).
+   * - P2
+     - A 400 kOhm wake and pulse at every corner and a whole-core extraction
+       would take CI to about 54 minutes on 8 cores.
+     - moderate
+     - The wake deck steps at up to 10 us through the sleeps, and the bench
+       clocks of the wake, pulse and current decks run 48 cycles a wake.
+       The 400 kOhm setting shares the wake deck and runs its pulse at tt
+       in CI, and the slowdown of a whole-core extraction is measured
+       before it replaces the leaves.
+     - CI's wall time on a clean clone, given in the README. The wake deck
+       took 5 to 5.5 minutes a corner on the extracted core, down from 8.5
+       to 10.
+   * - P3
+     - Held lines kept through sleep would leave the OTA's tail and load and
+       the follower's sink on, at least 90 uA against 200 nA.
+     - moderate
+     - Struck from the plan. The clamps still turn every held branch off in
+       sleep, and the wake is shortened by boosts, an unsynchronised bias
+       enable and shorter counts.
+     - powerdown_current at every corner (current bench).
+   * - P4
+     - signoff runs no antenna rules, so a pending antenna row could never
+       be cleared and a violation would gate nothing.
+     - moderate
+     - Planned: Magic's antenna check as a command bench of each drawn
+       cell's configuration with a row of zero violations, and a 'tool:'
+       row in signoff/pending.
+     - Not covered yet, in signoff/pending (review_p4_antenna_row).
+   * - P5
+     - The buffers' static current had no running test, since the CI
+       corners have vdda equal to vddd.
+     - moderate
+     - The levels bench holds every input low and high with vddd at 1.7 and
+       1.95 V at every corner.
+     - The project rows levels_static_current (at every corner, vddd at
+       1.7 and 1.95 V) and levels_static_current_low_vdda (fast_hot
+       devices, vdda 1.7 V, vddd 1.95 V), at most 2 nA.
