@@ -169,9 +169,10 @@ extracted core unless the schematic is named.
        synchroniser waits a whole clock. Wake figures count from the
        measured enable edge.
      - The wake bench prints settle_us and ready_us for each of its three
-       wakes, and the pulse bench prints ready_us (12.23 us at every
-       corner). The stretch wake row is now missed at slow_cold, 10.08 us
-       against 10, and stands in signoff/pending.
+       wakes. Since the bias enable follows en directly (D2), its first
+       wake comes 25 ns before a clock edge and the other two just after
+       one, so both phases are judged. The pulse bench prints ready_us
+       (7.98 us at every corner).
    * - C3
      - The headroom bench read the input pair, the tail and five follower
        devices at full scale only.

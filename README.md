@@ -1,6 +1,6 @@
 # Visnel
 
-Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses and is woken by its own sequencer, next to a noisy digital supply.
+Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses, wakes within 7.34 us of its enable at the worst corner and enable phase (wake bench, extracted core), and keeps the noisy digital supply of its sequencer 100 dB or more below the signal.
 
 ```
                          Rf 100k || Cf 5.9p
@@ -11,11 +11,11 @@ Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wear
                                      OTA  |               |     FVF     |
                   vcm_hold ---------(+)   |               +-------------+
                       |  hold switch + boost                    ^ held lines
-  +-------------------+---------------------+     +--------------------------+
-  | beta multiplier, start-up, vcm = PTAT   |<----| sequencer (vddd, clk)    |<-- en, rst_n
-  | I R, bias currents to OTA and FVF       |     | en_bias en_amp fb_short  |--> ready
-  +-----------------------------------------+     | vcm_track                |
-                                                  +--------------------------+
+  +-------------------+---------------------+  levels  +---------------------+
+  | beta multiplier, start-up, vcm = PTAT   |<--[vdda]--| sequencer (vddd)    |<-- en, rst_n, clk
+  | I R, bias currents to OTA and FVF       |          | en_bias en_amp      |--> ready
+  +-----------------------------------------+          | fb_short vcm_track  |
+                                                       +---------------------+
 ```
 
 The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with the reason for each device's size beside it. The OTA and its feedback network are drawn as one cell, visnel_tia, and every bench of the sign-off simulates its extracted netlist. The bias block and the follower are simulated as schematics with estimated wire loads. The sequencer is synthesisable SystemVerilog (rtl/visnel_seq.sv), which make synthesises with Yosys to sky130_fd_sc_hd cells. Every whole-circuit bench simulates that gate netlist at transistor level with the kit's cell netlists.
@@ -25,56 +25,55 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 | bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking |
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
-| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep |
 | enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
-| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the outputs, clock gate, en as asynchronous clear |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, boost diodes beside the reference diodes |
+| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
 | sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias and vcm_track straight from en |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
-The whole macro draws 119.4 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
+The whole macro draws 119.6 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
 
 ## Results
 
-The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from its layout, the bias block, the follower and the sequencer's cells from their schematics), as printed by `signoff run signoff/visnel.toml` in CI (`.ci/run` on a clean clone, 2026-12-25). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The last column is the worst corner of the same benches with every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, same day). The limit column is the specification's. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes), the worst case is given.
+The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from its layout, the enable buffers, the bias block, the follower and the sequencer's cells from their schematics), as printed by `signoff run signoff/visnel.toml` on 2026-12-26 (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
 
-| row | bench | limit | tt | slow_cold | fast_hot | schematic, worst corner |
-|---|---|---|---|---|---|---|
-| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.8 | 88.5 | 88.5 at fast_hot |
-| -3 dB bandwidth (kHz) | ac | at least 100 | 270.5 | 219.6 | 341.6 | 229.0 at slow_cold |
-| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 | 0.0 |
-| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 | 169.0 at fast_hot |
-| vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.6 | -58.2 | -59.7 at slow_cold |
-| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | | -61.4 at tt |
-| vdda to output at 1 MHz (dB) | psrr | at most -20 | -58.0 | -55.2 | -53.5 | -54.7 at slow_cold |
-| wake to within 3 mV, worst of three wakes (us) | wake | at most 20 (stretch 10), project at most 8 | 6.83 | 7.33 | 6.39 | 7.23 at slow_cold |
-| held line at the release from its tracked level, worst line and wake (mV) | wake | project at most 2 | 0.014 | 0.077 | 0.026 | 0.046 at slow_cold |
-| active current (uA) | current | at most 150 at tt | 119.4 | | | 119.6 at tt |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 28.1 | 25.4 | 41.0 | 40.9 at fast_hot |
-| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 | 88.7 at fast_hot |
-| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.2 | | 105.4 at slow_cold |
-| transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 | 83.4 at fast_hot |
-| follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 | 53.5 at fast_hot |
-| reference start-up from the enable edge (us) | startup | at most 10 | 1.11 | 1.32 | 0.93 | 1.32 at slow_cold |
-| model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 | |
-| sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | | |
-| sequencer outputs unknown after reset | seqreset | 0 | 0 | | | |
-| sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | | |
-| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | | |
+| row | bench | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.7 | 88.5 |
+| -3 dB bandwidth (kHz) | ac | at least 100 | 270.5 | 219.6 | 341.6 |
+| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 |
+| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 |
+| vdda to output at 1 kHz (dB) | psrr | at most -40 | -58.1 | -56.8 | -58.7 |
+| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.7 | | |
+| vdda to output at 1 MHz (dB) | psrr | at most -20 | -60.4 | -55.9 | -56.4 |
+| vddd to output at 1 kHz (dB) | psrr | project, at most -80 | -210.6 | -212.9 | -212.0 |
+| vddd to output at 1.2 MHz (dB) | psrr | project, at most -80 | -99.8 | -105.0 | -102.4 |
+| wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
+| held line at the release from its tracked level, worst line and wake (mV) | wake | project, at most 2 | 0.007 | 0.077 | 0.002 |
+| active current (uA) | current | at most 150 at tt | 119.6 | | |
+| power-down current, vdda and vddd (nA) | current | at most 200 | 28.0 | 25.2 | 39.0 |
+| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
+| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.3 | |
+| transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |
+| follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.11 | 1.32 | 0.93 |
+| enable buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.022 | 0.021 | 0.045 |
+| model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
+| sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
+| sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
+| sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | |
+| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | |
 
-The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 0.83 us at fast_hot devices with 1.95 V and -20 C. The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner (by 3.6 us at the least), so its start_us prints 0 and lead_us prints the lead (startup bench, 2026-12-26).
-The wake rows and the sequencer rows are from runs made after the wake was shortened (`signoff sim signoff/visnel.toml wake -j 3`, `make seqbench seqreset seqflow`, 2026-12-26). The same change was checked where it could move the other rows, each on the extracted core. Noise and loop at fast_hot and the pulse gain at tt gave the figures of the table, the active current at tt was 119.3 uA, and the power-down current was 28.0 nA at tt and 39.0 nA at fast_hot. The reference starts about 0.2 us later than before, because the boost branches add gate capacitance to its two lines, and the start-up rows come from the startup bench run after the change.
+The other project rows are met at every corner on the extracted core in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C, and 0.032 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The run ends SIGNOFF PASS, and its four planted faults are each caught. signoff/visnel_tia.toml ends SIGNOFF PASS on the same day with its layout fault caught.
 
-The project's own rows are met at every corner on the extracted core: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop and 12.6 dB in the follower's (fast_hot), and a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C. The reference start-up from a slow supply ramp (0 to vdd in 100 us) prints 0 us at every corner, because the reference is within 5% before the ramp ends.
+The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner, by 3.6 us at the least, so start_us prints 0 there and lead_us prints the lead. The reference now starts about 0.2 us later from the enable edge than before, because the follower's boost branches add gate capacitance to its two lines.
 
-The stretch noise row is met at every corner, by 0.9 pA at fast_hot. The wake is 7.33 us at slow_cold, its worst corner, which meets the stretch of 10 us and the project's own 8 us. It is the release, 4.98 us after the enable edge when the synchroniser waits a whole clock, plus 2.34 us of Rf Cf settling. The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs the three wakes, the first with en 25 ns before a clock edge, where the lines get the least time to track, and the other two with en just after one, where the output settles last. Every held line is within 0.08 mV of its level at the release in every wake and at every corner, against the project's 2 mV.
-
-The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. Over 10,000 LED pulses a corner it gives a per-pulse SNR of 62.8 dB on average at tt and 60.1 dB at fast_hot, the worst corner, with 1 uA of ambient light, a 2 uA LED pulse and the supply ripple the note assumes (`make record`). The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md. In the CI run of the table both configurations end SIGNOFF PASS, and the three planted faults of signoff/visnel.toml and the layout fault of signoff/visnel_tia.toml are each caught.
+Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md.
 
 ## Quiet enables
 
-vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep it off the held lines. In every held line the switch on the block's enable sits on the reference side and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core by spice/visnel_levels.spice, so no gate in the analog core is driven from vddd. The figures below are from `signoff sim signoff/visnel.toml psrr` on the extracted core, before and after the change (2026-12-26). The project holds vddd to out to at most -80 dB at both frequencies.
+vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep it off the held lines. In every held line the switch on the block's enable sits on the reference side, and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no gate in the analog core is driven from vddd. The buffers use l = 1 devices throughout, because a minimum-length input stage on vdda leaks when its input sits at a lower vddd. The figures below are the psrr bench on the extracted core before the change (`signoff sim signoff/visnel.toml psrr`, 2026-12-26) and after it (the sign-off run of the table).
 
 | gain from vddd to out (dB) | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -83,15 +82,21 @@ vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep 
 | 1.2 MHz, before | -62.4 | -62.9 | -61.7 |
 | 1.2 MHz, after | -99.8 | -105.0 | -102.4 |
 
-The buffers draw at most 0.045 nA of static current for the four lines together, with vddd at 1.7 or 1.95 V and every input low and high (levels bench at the three corners, against the project's 2 nA), and their slowest edge is 10.0 ns at slow_cold. Power-down is 41.0 nA at fast_hot with the buffers in place (current bench). The planted fault fvf_enables_unbuffered wires the follower to the sequencer's lines and puts its sink line's switches back in the old order, and reads -66.8 dB at 1.2 MHz at tt. Either slip alone stays near -100 dB, because the other one still blocks the path. After the change the pulse bench gives 99.2 kOhm and the wake bench 9.59 us at tt on the extracted core. The wake and pulse benches at slow_cold and fast_hot, the crossings and `signoff run` have not been run since the change, so the table above still holds the earlier CI run.
+Each change alone keeps vddd near -100 dB at 1.2 MHz, because the other still blocks the path: the old switch order on the follower's sink line with the buffers in place reads -99.8 dB at tt, and the follower wired to the unbuffered lines with the new order -100.3 dB. So no single slip of that kind can reach the vddd rows, and the planted circuit fault of this work is a buffer whose input stage is drawn at minimum length (tests/faults/levels_short_input_stage.patch). The levels row catches it at 313.7 nA at fast_hot with vddd at 1.7 V.
 
-The crossings of the specification's ranges (doc/crossings.md) meet every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
+## Held lines and the wake
+
+vcm, the OTA's bias line and the follower's sink, load and cascode lines are clamped to the rails in sleep and tracked again at each wake. The bias enable and vcm_track now follow en through one gate, without the synchroniser, so the lines track from the enable edge. The follower's two reference lines get boost branches of 10 and 5 uA from the bias block into matched diodes of the same length while they track, and the reset and settle phases are 17 and 12 clocks. The release then comes 4.78 to 4.98 us after the enable edge, and the output is within 3 mV of its final value 2.36 us later at slow_cold. Before the change the wake was 9.58 us at tt, 10.08 us at slow_cold and 9.14 us at fast_hot.
+
+The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs three wakes in one transient. The first wake starts from discharged hold capacitors with en 25 ns before a clock edge, where the lines get the least time to track. The other two follow sleeps of 1.25 ms and 10 ms with en just after a clock edge, where the synchroniser waits a whole clock and the output settles last. A discharged wake at the late phase, run once at slow_cold while the wake was designed (before the enable buffers were in), gave 7.32 us and 0.073 mV, inside what the bench then printed for its other wakes. The worst line is vcm_hold, 0.077 mV from its level at the release at slow_cold.
+
+The crossings of the specification's ranges (doc/crossings.md) were run before these changes and met every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). They have not been run again since the enables were buffered and the wake shortened. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
 
 ## Drawn core
 
 visnel_tia is the OTA with Rf, Cf and the reset path, drawn by one gdstk script (layout/visnel_tia.py) from unit devices that Magic's generators draw (layout/units.tcl). The input pair is a common-centroid array of two rows, A B B A over B A A B in units of eight fingers, with a dummy finger at each end. The NMOS mirror is interdigitated with end dummies, the tail, the second-stage load and the reference diode are matched 4/2 fingers in one row, Rf and the reset resistor are res_high_po strips side by side between two dummy strips, and Cf, Cc and the 2 pF hold capacitor are MIM arrays. Every net runs on its own metal3 trunk at the left edge, and every port is labelled there.
 
-The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), with 1,587 fF of extracted wiring capacitance. It is clean in the kit's KLayout DRC deck and in Magic's full rules, and netgen matches it to spice/visnel_tia.spice. Its bench (benches/tia.sp) drives the extracted core alone behind the 10 pF photodiode, with its reference current from a bench source and tia_out loaded by a 31.8 fF MIM for the follower's measured input capacitance. It gives a -3 dB bandwidth of 270.0 kHz at tt, 217.1 kHz at slow_cold and 347.0 kHz at fast_hot, against at least 100 kHz. The bias block, the follower and the routing between blocks are not drawn, so their wiring stays an estimate.
+The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), with 1,587 fF of extracted wiring capacitance. It is clean in the kit's KLayout DRC deck and in Magic's full rules, and netgen matches it to spice/visnel_tia.spice, with the OTA's two track switches drawn in their new order (enable switch on the reference side, `signoff run signoff/visnel_tia.toml`, 2026-12-26). Its bench (benches/tia.sp) drives the extracted core alone behind the 10 pF photodiode, with its reference current from a bench source and tia_out loaded by a 31.8 fF MIM for the follower's measured input capacitance. It gives a -3 dB bandwidth of 270.0 kHz at tt, 217.1 kHz at slow_cold and 347.0 kHz at fast_hot, against at least 100 kHz. The bias block, the follower and the routing between blocks are not drawn, so their wiring stays an estimate.
 
 ![layout of visnel_tia](doc/visnel_tia_layout.png)
 
@@ -134,16 +139,16 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 
 | command | what it runs | run time on 8 cores |
 |---|---|---|
-| make pulse | the pulse bench at tt, extracted core | about 11 minutes |
+| make pulse | the pulse bench at tt, extracted core | 81 s (2026-12-26) |
 | make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 32 minutes (all of .ci/run took 1,920 s on a clean clone) |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
 | make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |
-| make record | the model bench, then 10,000 LED pulses a corner drawn from the model, and the SNR plot in doc/ | about 2 minutes |
+| make record | the model bench, then 10,000 LED pulses a corner drawn from the model, and the SNR plot in doc/ | about a minute |
 | make seqbench, make seqreset | the sequencer's testbench and reset test in Icarus, RTL and gate netlist | seconds |
 | make seqflow | the sequencer through the stock OpenROAD flow, in build/seqflow/work | about 2.5 minutes |
 | make gain-mismatch | the ac bench over 10 mismatch samples at each corner | about a minute |
-| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 5 minutes |
+| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 4 minutes |
 | make noise-terms | noise by block on the schematic at tt | a few seconds |
 | make fvf-noise | the follower's noise by device at tt | a few seconds |
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |

@@ -1,6 +1,6 @@
 # Visnel photodiode front end, datasheet
 
-Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within 20 us. The macro is analog from end to end and has no trim.
+Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within 7.4 us. Every enable reaches the analog core through buffers on vdda, so the sequencer's noisy supply stays 100 dB or more below the signal. The macro is analog from end to end and has no trim.
 
 ```
                          Rf 100k || Cf 5.9p
@@ -11,11 +11,11 @@ Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-
                                      OTA  |               |     FVF     |
                   vcm_hold ---------(+)   |               +-------------+
                       |  hold switch + boost                    ^ held lines
-  +-------------------+---------------------+     +--------------------------+
-  | beta multiplier, start-up, vcm = PTAT   |<----| sequencer (vddd, clk)    |<-- en, rst_n
-  | I R, bias currents to OTA and FVF       |     | en_bias en_amp fb_short  |--> ready
-  +-----------------------------------------+     | vcm_track                |
-                                                  +--------------------------+
+  +-------------------+---------------------+  levels  +---------------------+
+  | beta multiplier, start-up, vcm = PTAT   |<--[vdda]--| sequencer (vddd)    |<-- en, rst_n, clk
+  | I R, bias currents to OTA and FVF       |          | en_bias en_amp      |--> ready
+  +-----------------------------------------+          | fb_short vcm_track  |
+                                                       +---------------------+
 ```
 
 The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vcm, about 0.3 V. The photocurrent flows through Rf, so tia_out = vcm + Iph Rf and rises with light. A folded PMOS flipped-voltage follower buffers tia_out onto the ADC's sampling capacitor. The beta-multiplier reference makes every bias current and vcm, and vcm and the follower's and OTA's bias lines are sampled onto hold capacitors at the end of each wake, so the reference's noise does not reach the signal while the macro measures.
@@ -44,7 +44,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | load on out | the ADC's sampling switch and 2 pF |
 | clock | 4 MHz, from the enable edge until ready |
 
-The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (ss hot, ff cold, low supply with fast devices and others, doc/crossings.md) meet every binding row.
+The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (ss hot, ff cold, low supply with fast devices and others, doc/crossings.md) met every binding row when they were last run, before the enables were buffered onto vdda and the wake was shortened. They have not been run since.
 
 ## Wake sequence
 
@@ -55,7 +55,7 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 | settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
 | ready | | ready high and the sequencer stops its own clock |
 
-en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. The output is within 3 mV of its final value 6.83 us after the enable edge at tt and 7.33 us at slow_cold, the worst of three wakes (from discharged holds, after 1.25 ms and after 10 ms of sleep), with the enable edge just after a clock edge. ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases, worst vcm_hold at slow_cold). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
 The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26).
 
@@ -63,8 +63,7 @@ The plot is the first wake of the wake bench at tt on the extracted core, whose 
 
 ## Results
 
-Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run. The supply rows were run again after the enables were buffered onto vdda (`signoff sim signoff/visnel.toml psrr` at each corner, extracted, 2026-12-26), and the two vddd rows are the project's own.
-Every row of the specification at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the bias block, the follower and the sequencer's cells from their schematics, as CI runs it (`signoff run signoff/visnel.toml` in `.ci/run` on a clean clone, 2026-12-25). Schematic means every block from its schematic (`signoff sim signoff/visnel.toml BENCH --schematic`, 2026-12-25). Model means the noise model's bench in the same CI run. The wake, start-up and release-step figures are from `signoff sim` runs of the same configurations made after the wake was shortened (2026-12-26).
+Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it (run of 2026-12-26, SIGNOFF PASS). Model means the noise model's bench in the same run.
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -73,31 +72,29 @@ Every row of the specification at the worst corner. Extracted means the drawn co
 | peaking | at most 1 dB | 0.0 | 0.0 | extracted, ac bench |
 | input noise, 100 Hz to 100 kHz | at most 250 pA | 148.5 | 169.1, fast_hot | extracted, .noise |
 | vdda to out at 1 kHz | at most -40 dB | -58.1 | -56.8, slow_cold | extracted, psrr bench |
-| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.9 worst | | extracted, psrr bench |
+| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.7 worst | | extracted, psrr bench |
 | vdda to out at 1 MHz | at most -20 dB | -60.4 | -55.9, slow_cold | extracted, psrr bench |
-| vddd to out at 1 kHz | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
-| vddd to out at 1.2 MHz | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
-| wake to within 3 mV | at most 20 us | 9.58 | 10.08, slow_cold | extracted, wake bench, whole circuit |
-| vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.6, slow_cold | extracted, psrr bench |
-| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.4 worst | | extracted, psrr bench |
-| vdda to out at 1 MHz | at most -20 dB | -58.0 | -53.5, fast_hot | extracted, psrr bench |
-| wake to within 3 mV | at most 20 us | 6.83 | 7.33, slow_cold | extracted, wake bench, whole circuit |
-| active current from vdda | at most 150 uA at tt | 119.4 | | extracted, current bench |
-| power-down current, vdda and vddd | at most 200 nA | 28.1 | 41.0, fast_hot | extracted, current bench |
+| vddd to out at 1 kHz (project) | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
+| vddd to out at 1.2 MHz (project) | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
+| wake to within 3 mV, worst enable phase | at most 20 us, project 8 us | 6.84 | 7.34, slow_cold | extracted, wake bench, whole circuit |
+| held line at the release (project) | at most 2 mV | 0.007 | 0.077, slow_cold | extracted, wake bench, whole circuit |
+| active current from vdda | at most 150 uA at tt | 119.6 | | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 28.0 | 39.0, fast_hot | extracted, current bench |
 | LED pulse gain through the macro, tt | 75 to 125 kOhm | 99.2 | | extracted, pulse bench, whole circuit |
 | LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
-| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.2, slow_cold | extracted, headroom bench |
+| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.3, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
 | follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
-| reference start-up | at most 10 us | 1.11 | 1.32, slow_cold | extracted, startup bench |
+| reference start-up | at most 10 us | 1.11 | 1.32, slow_cold | schematic, startup bench |
+| enable buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.022 | 0.045, fast_hot | schematic, levels bench |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer flow violations | 0 | 0 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.63 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, fast corner, 5% derate | at least 0 ns | 0.16 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.62 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, fast corner, 5% derate | at least 0 ns | 0.15 | | stock OpenROAD flow on sky130hd |
 
-The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 0.83 us at fast devices, 1.95 V and -20 C.
+The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, 2026-12-26, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 1.02 us at fast devices, 1.95 V and -20 C. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The enable buffers draw 0.032 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 
 The reflective-sensing gain setting of the specification is not built, so the macro has one gain.
 
@@ -106,7 +103,7 @@ The reflective-sensing gain setting of the specification is not built, so the ma
 | row | stretch | worst, corner | status |
 |---|---|---|---|
 | input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at the crossing of ss, 1.7 V, 85 C with low R and C (171.6 pA) |
-| wake | at most 10 us | 7.33, slow_cold | met, by 2.67 us |
+| wake | at most 10 us | 7.34, slow_cold | met, by 2.66 us |
 
 ## Untrimmed errors
 
@@ -114,12 +111,12 @@ No trim exists, so every error below stands as the macro is built.
 
 | error | value | source |
 |---|---|---|
-| transimpedance over corners | 88.5 to 108.8 kOhm, 99.1 at tt | extracted, ac bench in CI |
+| transimpedance over corners | 88.5 to 108.8 kOhm, 99.1 at tt | extracted, ac bench |
 | transimpedance over mismatch | sigma 0.20 kOhm at tt, 0.22 at slow_cold, 0.24 at fast_hot; 88.2 to 109.0 kOhm over 10 samples at each corner | extracted, `make gain-mismatch` |
 | output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.722 V at fast_hot | extracted, model bench's operating point |
 | vcm | 0.301 V at tt, 0.258 V at slow_cold, 0.355 V at fast_hot | extracted, model bench's operating point |
-| output step at release, the same every wake | -475 uV at tt, -380 uV at slow_cold, -665 uV at fast_hot | extracted, model bench's release run |
-| output step at release, the same every wake | -260 uV at tt, -215 uV at slow_cold, -467 uV at fast_hot | extracted, model bench's release run |
+| output step at release, the same every wake | -461 uV at tt, -350 uV at slow_cold, -627 uV at fast_hot | extracted, model bench's release run |
+| reset switch's injection at release, settled by the samples | 77 uV at tt, 44 uV at slow_cold, 105 uV at fast_hot, decaying with 0.46 to 0.72 us | extracted, model bench's release run |
 | output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model |
 
 The transimpedance tracks the res_high_po sheet resistance, so the gain over corners is that of Rf. The output level at zero light follows vcm, which is PTAT, plus the follower's Vsg. The release step and the sampled offset are the same in the ambient and LED samples of one wake and cancel in their difference.
@@ -130,7 +127,7 @@ Rf's 4kT/R carries 75% of the noise power at tt. The model splits the rest betwe
 
 ![noise by term at tt](noise_terms_tt.png)
 
-Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 62.8 dB on average at tt and 60.1 dB at fast_hot, and all but 0.1% of pulses beat 52.3 dB at tt and 49.8 dB at fast_hot (`make record`, 2026-12-26). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The OTA's channel noise, the follower and the sampling capacitor's kT/C take the largest shares. vdda reaches out at -53.9 dB or less, and vddd at -99.7 dB or less, up to 1.2 MHz, because every enable is buffered onto vdda and the switch on each held node is the track switch, which is off while the macro measures.
+Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 62.8 dB on average at tt and 60.1 dB at fast_hot, and all but 0.1% of pulses beat 52.5 dB at tt and 50.0 dB at fast_hot (`make record`, 2026-12-26). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, passes each through the supply's gain to out and the sampling network, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The OTA's channel noise, the follower and the sampling capacitor's kT/C take the largest shares. vdda reaches the sample at -55.5 dB or less, and vddd at -99.8 dB or less, up to 1.2 MHz, because every enable is buffered onto vdda and the switch on each held node is the track switch, which is off while the macro measures. Before the enables were buffered, vddd ripple at 1.2 MHz took 28 to 46% of the error power and the mean SNR was 61.0 dB at tt and 58.6 dB at fast_hot.
 
 ![per-pulse SNR](snr.png)
 
@@ -145,14 +142,14 @@ The transimpedance against frequency at 1 uA of ambient light and at the 3 uA fu
 | block | area (um^2) | source |
 |---|---|---|
 | visnel_tia, OTA with Rf, Cf and the reset path | 32,880 | drawn, lvs figure of `signoff run signoff/visnel_tia.toml` |
-| bias block with its 22 pF vcm hold capacitor | about 45,000 | estimate, not drawn |
-| follower with its hold and compensation capacitors | about 49,000 | estimate, not drawn |
+| bias block with its 22 pF vcm hold capacitor and the follower's boost sources | about 46,000 | estimate, not drawn |
+| follower with its hold and compensation capacitors and boost diodes | about 59,000 | estimate, not drawn |
 | enable buffers, four lines | about 100 | estimate, not drawn |
 | sequencer | 2,450 | die of the stock OpenROAD flow's placed and routed block (`make seqflow`) |
-| whole macro | about 130,000 before top-level routing | sum of the above |
+| whole macro | about 140,000 before top-level routing | sum of the above |
 
-The two estimates scale each block's gate, MIM and resistor area by the ratio that the drawn core reached (32,880 um^2 drawn over 8,890 um^2 of devices, 3.7).
+The estimates scale each block's gate, MIM and resistor area by the ratio that the drawn core reached (32,880 um^2 drawn over 8,890 um^2 of devices, 3.7).
 
 ## What is not drawn
 
-The bias block, the follower and the routing between the blocks are simulated from their schematics with estimated wire loads. The sequencer's placed and routed block is not joined to the analog blocks, and the whole-circuit benches simulate the project's own Yosys netlist with the kit's cell netlists. The flow synthesises its own netlist, whose clock gate drives the flip-flops from an and2_1 where the project's synthesis upsizes that gate to and2_4, so the flow's slack belongs to the flow's netlist. There is no top-level layout, so no figure here comes from an extracted whole macro.
+The enable buffers, the bias block, the follower and the routing between the blocks are simulated from their schematics with estimated wire loads. The sequencer's placed and routed block is not joined to the analog blocks, and the whole-circuit benches simulate the project's own Yosys netlist with the kit's cell netlists. The flow synthesises its own netlist, whose clock gate drives the flip-flops from an and2_1 where the project's synthesis upsizes that gate to and2_4, so the flow's slack belongs to the flow's netlist. There is no top-level layout, so no figure here comes from an extracted whole macro.

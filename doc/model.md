@@ -32,7 +32,7 @@ Ctot is 16.35 pF at tt, below the 22 pF of the plan. With the loop closed, the p
 
 ## Agreement with the transistors
 
-Model bench on the extracted core, `signoff sim signoff/visnel.toml model`, 2026-12-25. The terms are integrated from 100 Hz to 100 kHz.
+Model bench on the extracted core, `make model` (the model bench of signoff/visnel.toml at the three corners), 2026-12-26, with the same figures as the run of 2026-12-25 before the enables were buffered. The terms are integrated from 100 Hz to 100 kHz.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -60,22 +60,24 @@ The model sits 0.05 dB under the transistors at every corner. The difference is 
 - The sampling capacitor's own kT/C (2 pF, the ADC's) is drawn for each sample.
 - Supply ripple is a sine of random phase for each pulse. It reaches the sample through the measured complex gain from its rail to out and then through the sampling network's measured transfer at its frequency, magnitude and phase. The phase moves both samples of a pulse alike. At slow_cold the ADC's switch is weak at the output's level, so the sampling network passes 0.59 of a 1.2 MHz ripple at -54 degrees, against 0.99 at tt. The record assumes 10 mV peak on vdda and 100 mV peak on vddd, each at 217 Hz and at 1.2 MHz. A ripple with a whole number of cycles in 22 us cancels between the samples.
 - The per-wake offset is the release step plus the kT/C of each hold capacitor times its gain to out. It is the same in both samples of a wake, so it cancels in the difference.
-- The reset switch's injection is the same in every wake but settles from the release edge with the loop's measured time constant, so each sample carries what is left of it at its own time. The record takes the release 7.7 us after the enable edge at 5.02 us, as the sequencer's counts give it in the pulse bench, which puts the samples 21.3 us and 43.3 us after the release. RELEASE_DELAY in visnel/record.py holds this value, and `--release-delay-us` overrides it for a run. Less than 1e-16 of the injection is left at the ambient sample, and less than 1 uV would be left at any corner for a release 4 us or more before the ambient sample ends.
+- The reset switch's injection is the same in every wake but settles from the release edge with the loop's measured time constant, so each sample carries what is left of it at its own time. The record takes the release 4.98 us after the enable edge at 5.02 us, as the sequencer's counts give it in the pulse bench, which puts the samples 24 us and 46 us after the release. RELEASE_DELAY in visnel/record.py holds this value, and `--release-delay-us` overrides it for a run. Less than 1e-18 V of the injection is left at the ambient sample at any corner.
 
-Run of `make record`, 2026-12-26, extracted core:
+The table gives the record before and after the enables were buffered onto vdda and the wake was shortened. Before is the run of `make record` of 2026-12-25 on the earlier circuit and model, with ripple passed straight to the sample and no reset injection. After is the run of `make record` of 2026-12-26 on the circuit of the sign-off run of that day. Both are on the extracted core, 10,000 pulses a corner, seed 1. The model's change alone, run on the earlier circuit, moved the mean SNR at slow_cold from 63.7 to 65.5 dB and left tt and fast_hot within 0.02 dB, because the weak ADC switch at slow_cold passes only part of a 1.2 MHz ripple.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | LED step at out (mV) | 198.3 | 217.5 | 177.0 |
-| per-pulse SNR, mean (dB) | 62.8 | 66.5 | 60.1 |
-| per-pulse SNR beaten by all but 0.1% of pulses (dB) | 52.3 | 55.9 | 49.8 |
-| largest errors, share of the error power | OTA thermal 31%, ADC kT/C 20%, follower 18%, shot noise 24% | ADC kT/C 32%, shot noise 39%, OTA thermal 11% | OTA thermal 35%, follower 25%, ADC kT/C 16%, shot noise 17% |
-| gain vdda to out at 217 Hz and 1.2 MHz (dB) | -58.1, -58.6 | -56.8, -53.9 | -58.7, -55.5 |
-| gain vddd to out at 217 Hz and 1.2 MHz (dB) | -224.1, -99.7 | -226.4, -104.9 | -225.5, -102.3 |
-| output step at release (uV) | -475 | -380 | -665 |
+| per-pulse SNR, mean, before and after (dB) | 61.0, 62.8 | 63.7, 66.7 | 58.6, 60.1 |
+| per-pulse SNR beaten by all but 0.1% of pulses, before and after (dB) | 51.3, 52.5 | 54.5, 56.2 | 48.7, 50.0 |
+| largest errors before, share of the error power | vddd ripple at 1.2 MHz 33%, OTA thermal 20%, ADC kT/C 13%, follower 12%, shot noise 16% | vddd ripple 46%, ADC kT/C 17%, shot noise 21% | vddd ripple 28%, OTA thermal 25%, follower 18%, ADC kT/C 11% |
+| largest errors after, share of the error power | OTA thermal 31%, ADC kT/C 20%, follower 18%, shot noise 24%, vddd ripple 0.01% | ADC kT/C 34%, shot noise 41%, OTA thermal 11%, vddd ripple under 0.01% | OTA thermal 35%, follower 25%, ADC kT/C 16%, shot noise 17%, vddd ripple under 0.01% |
+| gain vdda to the sample at 217 Hz and 1.2 MHz, after (dB) | -58.1, -58.7 | -56.8, -58.5 | -58.7, -55.5 |
+| gain vddd to the sample at 217 Hz and 1.2 MHz, before (to out) and after (dB) | -65.1 and -62.4, -224.1 and -99.8 | -64.5 and -62.9, -226.4 and -109.5 | -65.7 and -61.7, -225.5 and -102.4 |
+| output step at release, after (uV) | -461 | -350 | -627 |
+| reset injection at release and loop time constant, after | 77 uV, 0.59 us | 44 uV, 0.72 us | 105 uV, 0.46 us |
 | output offset per wake from the hold capacitors' kT/C, rms (uV) | 18.5 | 17.3 | 20.0 |
 
-The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The enables reach the analog gates through buffers on vdda, and the switch next to each held node is the track switch, which is off while the macro measures, so 100 mV of vddd ripple at 1.2 MHz adds about 1 uV at out.
+The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The enables reach the analog gates through buffers on vdda, and the switch next to each held node is the track switch, which is off while the macro measures, so 100 mV of vddd ripple at 1.2 MHz adds about 1 uV at out. The release step grew from -259 to -461 uV at tt, because the track switch's channel charge now lands on the held node itself. It is the same in both samples of a wake and cancels in their difference.
 
 ![per-pulse SNR](snr.png)
 
