@@ -7,8 +7,6 @@ corner's cells from $SIGNOFF_NETLIST with the models of $SIGNOFF_HEADER.
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,6 +14,8 @@ import numpy as np
 
 from visnel.model import (TERMS, ModelError, Parameters, error_db, fit_device_noise, integrated_noise, offset_sigma,
                           read_figures, read_log, read_table, transistor_noise)
+from visnel import command_bench
+from visnel.command_bench import signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -37,15 +37,7 @@ ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid)", 
 # DECKS
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER"]
-    values = {name: os.environ.get(name, "") for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise ModelError(f"{', '.join(missing)} not set, so the model bench has no corner to run")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(values[name]).is_file():
-            raise ModelError(f"{name} names {values[name]}, which does not exist")
-    return values
+    return signoff_environment("model", ModelError, ["SIGNOFF_TEMP", "SIGNOFF_CORNER"])
 
 
 def inner_net(netlist_text, net):
@@ -142,17 +134,7 @@ def replica_lines(ota_text):
 
 
 def run_deck(folder, deck):
-    shutil.copy(DECKS / deck, folder / deck)
-    log = folder / (Path(deck).stem + ".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise ModelError(f"{log}: ngspice exited with {result.returncode}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise ModelError(f"{log}: {errors[0]}")
-    return text
+    return command_bench.run_deck(folder, DECKS / deck, ModelError, ERROR_LINE)
 
 
 # PARAMETERS

@@ -8,10 +8,11 @@ simulates the sequencer's gate netlist with the kit's cell netlists.
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+from visnel import command_bench
+from visnel.command_bench import signoff_environment
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSIENT = ROOT / "benches" / "wake.sp"
@@ -36,15 +37,7 @@ class WakeError(ValueError):
 # DECKS
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"]
-    values = {name: os.environ.get(name, "") for name in names}
-    missing = [name for name, value in values.items() if not value]
-    if missing:
-        raise WakeError(f"{', '.join(missing)} not set, so the wake bench has no corner to run")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not Path(values[name]).is_file():
-            raise WakeError(f"{name} names {values[name]}, which does not exist")
-    return values
+    return signoff_environment("wake", WakeError)
 
 
 def write_setup(folder, header, netlist):
@@ -68,17 +61,7 @@ def write_setup(folder, header, netlist):
 
 
 def run_deck(folder, deck):
-    shutil.copy(deck, folder / deck.name)
-    log = folder / (deck.stem + ".log")
-    with log.open("w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if result.returncode != 0:
-        raise WakeError(f"{log}: ngspice exited with {result.returncode}")
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]
-    if errors:
-        raise WakeError(f"{log}: {errors[0]}")
-    return text
+    return command_bench.run_deck(folder, deck, WakeError, ERROR_LINE)
 
 
 # RESULTS
