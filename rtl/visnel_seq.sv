@@ -96,16 +96,18 @@ module visnel_seq #(
 
     // OUTPUTS
     // The reference needs no clock, so the bias follows the wake request
-    // without the synchroniser and the held lines track from en. The two
-    // combinational outputs cannot glitch. clear_n is one gate of two inputs
-    // and rst_n is static. While clear_n rises, released is held low by the
-    // clear. While released rises, clear_n is steady. When clear_n falls,
-    // released can fall only after it, through a flip-flop's clear.
+    // without the synchroniser and the held lines track from en. fb_short
+    // takes clear_n too, so it closes as the bias falls rather than a
+    // flip-flop clear later. The three combinational outputs cannot glitch.
+    // clear_n is one gate of two inputs and rst_n is static. While clear_n
+    // rises, released is held low by the clear. While released rises,
+    // clear_n is steady. When clear_n falls, released can fall only after it,
+    // through a flip-flop's clear.
     assign released  = phase[1];
     assign en_bias   = clear_n;
     assign en_amp    = phase[0];
     assign vcm_track = clear_n & ~released;
-    assign fb_short  = ~released;
+    assign fb_short  = ~(clear_n & released);
     assign ready     = phase[2];
 
 endmodule

@@ -163,11 +163,9 @@ module visnel_seq_tb;
     // FEEDBACK SHORT
     // The outputs are read 10 ps after each change, so that flip-flops
     // switching in one time step do not show a state between phases.
-    // en_bias falls with the request one flip-flop clear ahead of fb_short,
-    // so the outputs are not judged within ASYNC_NS of the request falling.
     always @(outputs) begin
         #0.01;
-        if (checking && (awake === 1'b1 || $realtime - last_awake_change > ASYNC_NS)) begin
+        if (checking) begin
             checks++;
             if (fb_short !== 1'b1 && !(en_bias === 1'b1 && en_amp === 1'b1 && vcm_track === 1'b0))
                 fail({"fb_short low while the amplifier is not released, ", describe(outputs)});

@@ -27,8 +27,7 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
 | enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, boost diodes beside the reference diodes |
-| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
-| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias and vcm_track straight from en |
+| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
 
@@ -63,7 +62,7 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | |
-| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.62 slow, 0.15 fast | | |
+| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.61 slow, 0.15 fast | | |
 
 The other project rows are met at every corner on the extracted core in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C, and 0.032 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The run ends SIGNOFF PASS, and its four planted faults are each caught. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-26) gave the same verdicts for both configurations in 302 s on 8 cores, with 134 pytest cases passed. signoff/visnel_tia.toml ends SIGNOFF PASS on the same day with its layout fault caught.
 
@@ -121,7 +120,7 @@ The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), w
 | settle | 12 | vcm_track and fb_short low: every line held and every boost off, the output moves to vcm + Iamb Rf |
 | ready | | ready high, the sequencer's clock stops |
 
-The reference needs no clock, so en_bias is en and rst_n through one gate, and vcm_track is that gate's output while the amplifier is not released. Both start the held lines' tracking at the enable edge, which leaves them 4.78 us before the release when en comes just before a clock edge. The boost branches add a matched multiple of each follower line's reference current into diodes of the same multiple and length, and the bias block switches them off with vcm_track, so they draw nothing after the release or in sleep.
+The reference needs no clock, so en_bias is en and rst_n through one gate, and vcm_track is that gate's output while the amplifier is not released. fb_short takes the same gate, so it closes as the bias falls when en falls. Both start the held lines' tracking at the enable edge, which leaves them 4.78 us before the release when en comes just before a clock edge. The boost branches add a matched multiple of each follower line's reference current into diodes of the same multiple and length, and the bias block switches them off with vcm_track, so they draw nothing after the release or in sleep.
 
 When en falls every enable falls at once, fb_short closes and every flip-flop is cleared, so the next wake starts from the beginning even if the clock was stopped through the sleep.
 

@@ -55,7 +55,7 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 | settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
 | ready | | ready high and the sequencer stops its own clock |
 
-en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases, worst vcm_hold at slow_cold). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. fb_short takes the same gate, so when en falls it closes as the bias falls. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases, worst vcm_hold at slow_cold). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
 The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26).
 
@@ -91,7 +91,7 @@ Every row of the specification, and the project's own rows of this version, at t
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer flow violations | 0 | 0 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.62 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.61 | | stock OpenROAD flow on sky130hd |
 | sequencer slack, fast corner, 5% derate | at least 0 ns | 0.15 | | stock OpenROAD flow on sky130hd |
 
 The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, 2026-12-26, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 1.02 us at fast devices, 1.95 V and -20 C. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The enable buffers draw 0.032 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.

@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Weak clock driver.** ABC drove the gated clock of every flip-flop from an and2_0. The synthesis script upsizes that gate to and2_4.
 - **en_amp and fb_short pulsed when ready rose.** The outputs were decoded from a binary state, and three state bits changed on one edge. Each phase is now encoded as the set of outputs it drives, so every output is a flip-flop or its inverse.
 - **Held lines with 0.9 us to spare and no check (slow_cold).** The lines tracked only from the start of the bias phase, which itself waited for the synchroniser, and nhold, the cascode line and vcm_hold reached 3 mV of their levels 6.0 to 6.1 us after en_bias against a release at 7.0 us. No bench looked at them, since the small-signal benches set every held node through an inductor. en_bias and vcm_track now follow en without the synchroniser, en_amp rises once the request is synchronised, the phases are 17 reset and 12 settle clocks, and the wake bench prints each line's distance at the release from its level in an operating point of the held core.
-- **fb_short low for a moment after en fell (gate netlist in Icarus, 38 failures).** en_bias falls with the request, one flip-flop clear ahead of fb_short, and the bench's feedback-short check read the outputs 10 ps after each change. The analog blocks see a released feedback node with the bias already off for about a nanosecond. The check now skips the ASYNC_NS after the request falls, where the fall check requires the idle outputs.
+- **fb_short low for a moment after en fell (gate netlist in Icarus, 38 failures).** en_bias fell with the request through one gate, while fb_short waited for a flip-flop's clear, so for about a nanosecond the bias was off with the feedback node released. A first mend made the bench skip ASYNC_NS after the request fell, which eased the check. fb_short now takes clear_n through a gate as well (fb_short = ~(clear_n & released)), so it closes as the bias falls, and the bench judges the feedback short at every instant again (seqbench 0 failures on the RTL and the gate netlist). The flow bounds the new path like en_bias and vcm_track.
 - **The reset test found only 4 of 5 outputs unknown before reset.** en_bias comes from en and rst_n through one gate and is known from the first instant. The test now expects the four outputs that come from the state.
 - **Setup slack of -116 ns at both flow corners.** The 10 ns bound from en and rst_n to every load had the 125 ns output delay subtracted on the new combinational paths to en_bias and vcm_track. Those two paths now have their own bound of 135 ns, which leaves the same 10 ns.
 - **en_amp left unconnected in the transistor netlist.** A first RTL drove en_amp and en_bias from the same gate. Yosys wrote one as an assign of the other, and scripts/seq_spice.py does not carry an assign between two ports, so en_amp floated. en_amp is now a flip-flop of its own (the reset phase), so no two outputs share a net.
