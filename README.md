@@ -64,7 +64,7 @@ The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from i
 | sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | |
 | sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.61 slow, 0.15 fast | | |
 
-The other project rows are met at every corner on the extracted core in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C, and 0.032 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The run ends SIGNOFF PASS, and its four planted faults are each caught. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-26) gave the same verdicts for both configurations in 302 s on 8 cores, with 134 pytest cases passed. signoff/visnel_tia.toml ends SIGNOFF PASS on the same day with its layout fault caught.
+The other project rows are met at every corner on the extracted core in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C, and 0.032 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The run ends SIGNOFF PASS, and its four planted faults are each caught. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-26) gave the same verdicts and figures for both configurations in 349 s on 8 cores, with 134 pytest cases passed. signoff/visnel_tia.toml ends SIGNOFF PASS on the same day with its layout fault caught.
 
 The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner, by 3.6 us at the least, so start_us prints 0 there and lead_us prints the lead. The reference now starts about 0.2 us later from the enable edge than before, because the follower's boost branches add gate capacitance to its two lines.
 
@@ -139,7 +139,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | command | what it runs | run time on 8 cores |
 |---|---|---|
 | make pulse | the pulse bench at tt, extracted core | 81 s (2026-12-26) |
-| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 5 minutes (all of .ci/run took 302 s on a clean clone, 2026-12-26) |
+| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 6 minutes (all of .ci/run took 349 s on a clean clone, 2026-12-26) |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
 | make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |
