@@ -24,8 +24,10 @@ xbuf_short level 0 0 vddd vddd fb_short sky130_fd_sc_hd__buf_2
 * vdda feeds the four lines through one source, so each pattern's current is
 * the sum of the lines and bounds the current of any one of them.
 vsense vdda vdda_levels 0
-xdut vdda_levels 0 en_bias en_bias_analog vcm_track vcm_track_analog en_amp en_amp_analog
-+ fb_short fb_short_analog visnel_levels
+xdut vdda_levels 0 vddd en_bias en_bias_analog vcm_track vcm_track_analog en_amp en_amp_analog
++ fb_short fb_short_analog bias_ok_analog bias_ok visnel_levels
+
+vbias_ok bias_ok_analog 0 0
 
 * LOADS
 * Gate area of each line's switches, inverters and clamps in the core at

@@ -15,7 +15,7 @@ vsup_edge vdda_edge 0 {vdd}
 vdig vddd 0 {vddd}
 ven_src en_in 0 pulse(0 {vddd} 10u 1n 1n 1 2)
 xbuf_edge en_in 0 0 vddd vddd en_edge sky130_fd_sc_hd__buf_2
-xdut_edge vdda_edge 0 en_edge en_edge hold_edge ota_edge fvfp_edge fvfn_edge visnel_bias
+xdut_edge vdda_edge 0 en_edge en_edge hold_edge ota_edge fvfp_edge fvfn_edge ok_edge visnel_bias
 vm_edge ota_edge_d ota_edge 0
 xload_ota_edge ota_edge_d ota_edge_d vdda_edge vdda_edge sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_fvfp_edge fvfp_edge fvfp_edge vdda_edge vdda_edge sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,7 +30,7 @@ cw_hold_edge hold_edge 0 0.5p
 * from a buffer on the same ramp with its input tied high.
 vsup_fast vdda_fast 0 pwl(0 0 100u {vdd})
 xbuf_fast vdda_fast 0 0 vdda_fast vdda_fast en_fast sky130_fd_sc_hd__buf_2
-xdut_fast vdda_fast 0 en_fast en_fast hold_fast ota_fast fvfp_fast fvfn_fast visnel_bias
+xdut_fast vdda_fast 0 en_fast en_fast hold_fast ota_fast fvfp_fast fvfn_fast ok_fast visnel_bias
 vm_fast ota_fast_d ota_fast 0
 xload_ota_fast ota_fast_d ota_fast_d vdda_fast vdda_fast sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_fvfp_fast fvfp_fast fvfp_fast vdda_fast vdda_fast sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,7 +42,7 @@ cw_hold_fast hold_fast 0 0.5p
 
 vsup_slow vdda_slow 0 pwl(0 0 1m {vdd})
 xbuf_slow vdda_slow 0 0 vdda_slow vdda_slow en_slow sky130_fd_sc_hd__buf_2
-xdut_slow vdda_slow 0 en_slow en_slow hold_slow ota_slow fvfp_slow fvfn_slow visnel_bias
+xdut_slow vdda_slow 0 en_slow en_slow hold_slow ota_slow fvfp_slow fvfn_slow ok_slow visnel_bias
 vm_slow ota_slow_d ota_slow 0
 xload_ota_slow ota_slow_d ota_slow_d vdda_slow vdda_slow sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_fvfp_slow fvfp_slow fvfp_slow vdda_slow vdda_slow sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -6,6 +6,7 @@ module visnel_seq #(
     input  logic clk,
     input  logic rst_n,
     input  logic en,         // asynchronous wake request
+    input  logic bias_ok,    // reference running, asynchronous
     output logic en_bias,
     output logic vcm_track,
     output logic en_amp,

@@ -1,6 +1,6 @@
 * visnel_bias
 
-.subckt visnel_bias vdda vssa en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn
+.subckt visnel_bias vdda vssa en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn ydet
 
 * ENABLE LOGIC
 xinv_en_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter

@@ -11,10 +11,13 @@ xout_p out mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 xout_n out mid vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width for a similar fall time
 .ends visnel_enable_buffer
 
-* Each line in and its vdda-level copy out
-.subckt visnel_levels vdda vssa en_bias en_bias_analog vcm_track vcm_track_analog en_amp en_amp_analog fb_short fb_short_analog
+* Each sequencer line in and its vdda-level copy out, and the reference's
+* state out to the sequencer on vddd
+.subckt visnel_levels vdda vssa vddd en_bias en_bias_analog vcm_track vcm_track_analog en_amp en_amp_analog
++ fb_short fb_short_analog bias_ok_analog bias_ok
 xen_bias vdda vssa en_bias en_bias_analog visnel_enable_buffer
 xvcm_track vdda vssa vcm_track vcm_track_analog visnel_enable_buffer
 xen_amp vdda vssa en_amp en_amp_analog visnel_enable_buffer
 xfb_short vdda vssa fb_short fb_short_analog visnel_enable_buffer
+xbias_ok vddd vssa bias_ok_analog bias_ok visnel_enable_buffer
 .ends visnel_levels

@@ -15,7 +15,7 @@ vtrsrc tr_in 0 pulse(0 {vddd} 2u 1n 1n 10u 1)
 xbuf_en en_in 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 xbuf_tr tr_in 0 0 vddd vddd vcm_track sky130_fd_sc_hd__buf_2
 
-xdut vdda 0 en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn visnel_bias
+xdut vdda 0 en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn ydet visnel_bias
 
 * Start from a fully discharged hold capacitor. The inductor sets the DC level only.
 lhold vcm_hold hold_dc 1e9

@@ -10,7 +10,7 @@ xbuf_amp amp_level vssa vssa vddd vddd en_amp sky130_fd_sc_hd__buf_2
 xbuf_track track_level vssa vssa vddd vddd vcm_track sky130_fd_sc_hd__buf_2
 xbuf_short short_level vssa vssa vddd vddd fb_short sky130_fd_sc_hd__buf_2
 
-xcore vdda vssa iin tia_out out en_bias vcm_track en_amp fb_short visnel_core
+xcore vdda vssa vddd iin tia_out out en_bias vcm_track en_amp fb_short bias_ok visnel_core
 
 lhold_vcm xcore.xbias.vcm xcore.vcm_hold 1e9
 lhold_ota xcore.ib_ota xcore.ib_ota_hold 1e9
