@@ -68,5 +68,17 @@ echo "active_ua = $&active"
 echo "powerdown_na = $&pd"
 echo "powerdown_vdda_na = $&pd_vdda"
 echo "powerdown_vddd_na = $&pd_vddd"
+
+* VDDD BY STATE AND OUT IN SLEEP
+* The wake's charge runs from the enable edge to 3 us past ready, while the
+* sequencer's clock runs. In READY the sequencer has stopped its own clock.
+meas tran q_wake integ i(vmeter) from=5u to=16u
+meas tran q_ready integ i(vmeter) from=25u to=45u
+meas tran out_sleep avg v(out) from=60u to=80u
+let wake_pc = -q_wake * 1e12
+let ready_vddd = -q_ready / 20u * 1e9
+echo "wake_vddd_pc = $&wake_pc"
+echo "ready_vddd_na = $&ready_vddd"
+echo "sleep_out_v = $&out_sleep"
 .endc
 .end

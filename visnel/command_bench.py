@@ -31,3 +31,25 @@ def run_deck(folder, deck, error, error_line):
     if errors:
         raise error(f"{log}: {errors[0]}")
     return text
+
+
+def write_macro_setup(folder, header, netlist, sequencer, error):
+    """Write the .spiceinit and the setup.spice that a whole-macro deck includes."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise error("PDK_ROOT is not set, so the kit's standard cells cannot be found")
+    if not Path(sequencer).is_file():
+        raise error(f"{sequencer} is missing, so run make seq first")
+    root = Path(__file__).resolve().parent.parent
+    cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                       "set ngbehavior=hsa\n")
+    (folder / "setup.spice").write_text("\n".join([
+        f".include {header}",
+        f".include {netlist}",
+        f".include {root / 'spice/visnel.spice'}",
+        f".include {sequencer}",
+        f".include {cells}",
+        f".include {root / 'benches/include/frontend.spice'}",
+        f".include {root / 'benches/include/held_core.spice'}",
+        ""]))

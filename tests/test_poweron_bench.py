@@ -1,0 +1,98 @@
+import math
+
+import numpy as np
+import pytest
+
+from visnel.poweron_bench import (CASES, PowerOnError, force_ready_lines, judge_case, phase_flops, read_waves,
+                                  rising_edges)
+
+NETLIST = """\
+.subckt visnel_seq clk rst_n en bias_ok en_bias vcm_track en_amp fb_short ready vddd vssa
+xcell7 gated_clk d7 en_bias vssa vssa vddd vddd en_amp sky130_fd_sc_hd__dfrtp_1
+xcell8 gated_clk d8 en_bias vssa vssa vddd vddd released sky130_fd_sc_hd__dfrtp_1
+xcell9 gated_clk d9 en_bias vssa vssa vddd vddd ready sky130_fd_sc_hd__dfrtp_1
+xcell10 gated_clk en en_bias vssa vssa vddd vddd en_sync_0 sky130_fd_sc_hd__dfrtp_1
+.ends visnel_seq
+"""
+
+
+def waves_text(ready_times, out_at_ready, final=0.85, end=260e-6, step=1e-6):
+    """A record with ready pulses at the given times and out stepping to its final value."""
+    time = np.arange(0, end + step / 2, step)
+    columns = {"time": time, "v(vdda)": np.full_like(time, 1.8), "v(vddd)": np.full_like(time, 1.8)}
+    for case in CASES:
+        ready = np.zeros_like(time)
+        out = np.full_like(time, final)
+        previous = -1.0
+        for index, start in enumerate(ready_times.get(case, [])):
+            stop = ready_times[case][index + 1] - 5e-6 if index + 1 < len(ready_times[case]) else end + 1
+            ready[(time > start) & (time < stop)] = 1.8
+            out[(time > previous) & (time <= start + step)] = final + out_at_ready[case][index]
+            previous = start + step
+        columns[f"v(out_{case})"] = out
+        columns[f"v(ready_{case})"] = ready
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{columns[name][row]:.9e}" for name in names) for row in range(len(time))]
+    return "\n".join(rows) + "\n"
+
+
+# FORCED READY
+def test_phase_flops_by_net():
+    assert phase_flops(NETLIST) == {"en_amp": "xcell7", "released": "xcell8", "ready": "xcell9"}
+
+
+def test_missing_phase_flop_fails():
+    with pytest.raises(PowerOnError, match="released"):
+        phase_flops(NETLIST.replace(" released sky130", " other sky130"))
+
+
+def test_force_lines_hold_slave_high_and_master_low():
+    lines = force_ready_lines(phase_flops(NETLIST))
+    assert "xdut_ready.xseq.xcell9.a_1108_47# vddd force_on" in lines
+    assert "xdut_ready.xseq.xcell9.a_543_47# 0 force_on" in lines
+    assert lines.count(" force_switch\n") == 6
+
+
+# EDGES
+def test_rising_edge_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 0.0, 1.0, 1.0])
+    assert rising_edges(time, signal, 0.25) == pytest.approx([1.25])
+    assert rising_edges(time, signal[::-1], 0.5) == []
+
+
+# CASES
+def test_worst_edge_of_two_wakes_in_either_order():
+    for first, second in [(0.5e-3, 4e-3), (4e-3, 0.5e-3)]:
+        waves = read_waves(waves_text({"high": [60e-6, 120e-6]}, {"high": [first, second]}))
+        result = judge_case(waves, "high")
+        assert len(result["edges"]) == 2
+        assert result["distance_mv"] == pytest.approx(4.0, rel=1e-3)
+
+
+def test_distance_sign_and_size():
+    waves = read_waves(waves_text({"late": [112e-6]}, {"late": [-2.5e-3]}))
+    result = judge_case(waves, "late")
+    assert result["distance_mv"] == pytest.approx(2.5, rel=1e-3)
+    assert result["edges"][0] == pytest.approx(112.5e-6, abs=1e-6)
+
+
+def test_no_ready_edge_gives_no_figure():
+    waves = read_waves(waves_text({}, {}))
+    assert math.isnan(judge_case(waves, "ready")["distance_mv"])
+
+
+def test_late_ready_edge_fails():
+    waves = read_waves(waves_text({"late": [200e-6]}, {"late": [0.0]}))
+    with pytest.raises(PowerOnError, match="too late"):
+        judge_case(waves, "late")
+
+
+def test_garbled_waves_fail():
+    text = waves_text({"late": [100e-6]}, {"late": [0.0]})
+    with pytest.raises(PowerOnError, match="not a number"):
+        read_waves(text.replace("1.800000000e+00", "1.8x", 1))
+    with pytest.raises(PowerOnError, match="no data"):
+        read_waves(text.splitlines()[0] + "\n")
+    with pytest.raises(PowerOnError, match="garbled"):
+        read_waves(text + "1.0 2.0\n")
