@@ -17,18 +17,19 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.1 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# en has no phase relation to clk, and rst_n is an asynchronous reset. Both
-# reach the clear of every flip-flop, and en also reaches the synchroniser
-# and the clock gate's enable, so neither has a clock edge to be timed
-# against. The input delay only gives each a clock, and the maximum delay
-# replaces that relation with 10 ns (4% of the cycle) from the port to every
-# load. No state depends on that bound, because at the release every
-# flip-flop but the synchroniser's first stage has its cleared value at D.
-set_input_delay 0 -clock clk [get_ports {en rst_n}]
-set_max_delay 10 -ignore_clock_latency -from [get_ports {en rst_n}]
+# en and bias_ok have no phase relation to clk, and rst_n is an asynchronous
+# reset. en and rst_n reach the clear of every flip-flop, and en and bias_ok
+# reach a synchroniser and the clock gate's enable, so none has a clock edge
+# to be timed against. The input delay only gives each a clock, and the
+# maximum delay replaces that relation with 10 ns (4% of the cycle) from the
+# port to every load. No state depends on that bound, because at the release
+# every flip-flop but the synchronisers' first stages has its cleared value
+# at D, and the latch closes on either value of bias_ok at a rising edge.
+set_input_delay 0 -clock clk [get_ports {en bias_ok rst_n}]
+set_max_delay 10 -ignore_clock_latency -from [get_ports {en bias_ok rst_n}]
 
 # The hold and removal sides of the same paths have no edge to hold against.
-set_false_path -hold -from [get_ports {en rst_n}]
+set_false_path -hold -from [get_ports {en bias_ok rst_n}]
 
 # OUTPUTS
 # The analog blocks take the enables without a clock and each phase lasts at

@@ -29,6 +29,8 @@ module visnel_seq #(
     phase_t phase, phase_next;
     logic [COUNT_WIDTH-1:0] count, count_next;
     logic [1:0] en_sync;
+    logic [1:0] bias_sync;
+    logic bias_running;
     logic clear_n;
     logic released;
     logic clock_on;
@@ -41,9 +43,17 @@ module visnel_seq #(
     assign clear_n = rst_n & en;
 
     // CLOCK GATE
-    // The clock runs only from the wake request until ready, so the
-    // flip-flops are quiet through power-down and while the output is used.
-    assign clock_on = en & (phase != READY);
+    // The clock runs from the wake request until ready, and again in READY
+    // while the reference is down. bias_ok enters the gate unsynchronised,
+    // because its synchronised copy moves only on a gated edge and would keep
+    // the clock stopped in READY for good. The clock also runs until both
+    // synchroniser stages are high again, so a low that has been sampled
+    // always reaches the phase. The latch passes the enable only while clk is
+    // low. A bias_ok change at a rising edge can still leave the latch slow to
+    // resolve, but in READY with the synchroniser high every flip-flop except
+    // the first synchroniser stage has D equal to Q.
+    assign bias_running = bias_ok & bias_sync[0] & bias_sync[1];
+    assign clock_on     = en & ((phase != READY) | ~bias_running);
 
     always_latch begin
         if (!clk) clock_on_latched = clock_on;
@@ -51,13 +61,21 @@ module visnel_seq #(
 
     assign gated_clk = clk & clock_on_latched;
 
-    // SYNCHRONISER
+    // SYNCHRONISERS
     always_ff @(posedge gated_clk or negedge clear_n) begin
-        if (!clear_n) en_sync <= 2'b00;
-        else          en_sync <= {en_sync[0], en};
+        if (!clear_n) begin
+            en_sync   <= 2'b00;
+            bias_sync <= 2'b00;
+        end else begin
+            en_sync   <= {en_sync[0], en};
+            bias_sync <= {bias_sync[0], bias_ok};
+        end
     end
 
     // NEXT PHASE
+    // The count runs from en alone. A reference that is still down when it
+    // runs out holds RESET with the count at zero, and a reference lost in
+    // SETTLE or READY sends the phase back to IDLE, so the wake repeats.
     always_comb begin
         phase_next = phase;
         count_next = count;
@@ -68,15 +86,19 @@ module visnel_seq #(
                     count_next = COUNT_WIDTH'(RESET_CYCLES - 1);
                 end
             RESET:
-                if (count == 0) begin
+                if (count != 0) count_next = count - 1'b1;
+                else if (bias_sync[1]) begin
                     phase_next = SETTLE;
                     count_next = COUNT_WIDTH'(SETTLE_CYCLES - 1);
-                end else count_next = count - 1'b1;
+                end
             SETTLE:
-                if (count == 0) phase_next = READY;
+                if (!bias_sync[1]) begin
+                    phase_next = IDLE;
+                    count_next = '0;
+                end else if (count == 0) phase_next = READY;
                 else count_next = count - 1'b1;
             READY:
-                phase_next = READY;
+                if (!bias_sync[1]) phase_next = IDLE;
             default: begin
                 phase_next = IDLE;
                 count_next = '0;
@@ -99,11 +121,18 @@ module visnel_seq #(
     // The reference needs no clock, so the bias follows the wake request
     // without the synchroniser and the held lines track from en. fb_short
     // takes clear_n too, so it closes as the bias falls rather than a
-    // flip-flop clear later. The three combinational outputs cannot glitch.
-    // clear_n is one gate of two inputs and rst_n is static. While clear_n
-    // rises, released is held low by the clear. While released rises,
-    // clear_n is steady. When clear_n falls, released can fall only after it,
-    // through a flip-flop's clear.
+    // flip-flop clear later. No output glitches while en and rst_n are
+    // steady, since each is a flip-flop or one gate whose only clocked input
+    // is released.
+    // A fall of en or rst_n shortly after a clock edge can still leave a
+    // runt. en_amp and ready rise on an edge and fb_short falls on one, and
+    // each must return as en falls, so a fall t after that edge gives a
+    // pulse of about t. Any line that both follows a clock edge and must
+    // follow en's fall at once does this, whatever gates build it, and only
+    // a delayed shutdown or a clock after en falls would remove it. The runt
+    // ends in an ordinary sleep, with the amplifier off and the short closed
+    // as the bias falls, and a runt on ready belongs to a request already
+    // ended.
     assign released  = phase[1];
     assign en_bias   = clear_n;
     assign en_amp    = phase[0];

@@ -31,8 +31,11 @@ CELL_FOLDER = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "s
 CELL_FILES = ("primitives.v", "sky130_fd_sc_hd.v")
 CELL_DEFINES = ("-DFUNCTIONAL", "-DUNIT_DELAY=#1")
 
-BENCH_SUMMARY = re.compile(r"SEQBENCH wakes (\d+) checks (\d+) failures (\d+)")
-RESET_SUMMARY = re.compile(r"SEQRESET outputs (\d+) unknown (\d+) start_unknown (\d+)")
+# The reset test runs once for each level of bias_ok through reset.
+BIAS_LEVELS = ("0", "1", "x")
+
+BENCH_SUMMARY = re.compile(r"SEQBENCH wakes (\d+) checks (\d+) failures (\d+) misses (\d+)")
+RESET_SUMMARY = re.compile(r"SEQRESET bias_ok ([01x]) outputs (\d+) unknown (\d+) start_unknown (\d+)")
 
 
 class SeqBenchError(Exception):
@@ -54,21 +57,26 @@ def read_bench(text):
     match = BENCH_SUMMARY.fullmatch(line)
     if not match:
         raise SeqBenchError(f"garbled summary line: {line!r}")
-    wakes, checks, failures = (int(group) for group in match.groups())
+    wakes, checks, failures, misses = (int(group) for group in match.groups())
     failed = [line for line in text.splitlines() if line.startswith("FAIL ")]
+    missed = [line for line in text.splitlines() if line.startswith("MISS ")]
     if len(failed) != failures:
         raise SeqBenchError(f"the summary counts {failures} failures but the run printed {len(failed)}")
+    if len(missed) != misses:
+        raise SeqBenchError(f"the summary counts {misses} misses but the run printed {len(missed)}")
     if wakes == 0 or checks == 0:
         raise SeqBenchError(f"the run made {wakes} wakes and {checks} checks")
-    return {"wakes": wakes, "checks": checks, "failures": failures, "lines": failed}
+    return {"wakes": wakes, "checks": checks, "failures": failures, "misses": misses, "lines": failed + missed}
 
 
-def read_reset(text):
+def read_reset(text, bias_level):
     line = summary_line(text, "SEQRESET")
     match = RESET_SUMMARY.fullmatch(line)
     if not match:
         raise SeqBenchError(f"garbled summary line: {line!r}")
-    outputs, unknown, start_unknown = (int(group) for group in match.groups())
+    if match[1] != bias_level:
+        raise SeqBenchError(f"the run held bias_ok at {match[1]} through reset, expected {bias_level}")
+    outputs, unknown, start_unknown = (int(group) for group in match.groups()[1:])
     if outputs != OUTPUTS:
         raise SeqBenchError(f"the run watched {outputs} outputs, the sequencer has {OUTPUTS}")
     named = [line for line in text.splitlines() if line.startswith("UNKNOWN ")]
@@ -84,6 +92,14 @@ def read_reset(text):
     return {"unknown": unknown, "lines": named}
 
 
+def read_resets(texts):
+    missing = [level for level in BIAS_LEVELS if level not in texts]
+    if missing:
+        raise SeqBenchError(f"no reset run with bias_ok at {', '.join(missing)}")
+    runs = [read_reset(texts[level], level) for level in BIAS_LEVELS]
+    return {"unknown": sum(run["unknown"] for run in runs), "lines": [line for run in runs for line in run["lines"]]}
+
+
 # SIMULATION
 def run(command, log, timeout=TIMEOUT_S):
     try:
@@ -96,7 +112,7 @@ def run(command, log, timeout=TIMEOUT_S):
     return result.stdout
 
 
-def simulate(mode, design, netlist, folder):
+def compile_image(mode, design, netlist, folder):
     name = "netlist" if netlist else "rtl"
     image = folder / f"{name}_{mode}.vvp"
     command = ["iverilog", "-g2012", "-o", str(image)]
@@ -106,7 +122,16 @@ def simulate(mode, design, netlist, folder):
     if netlist:
         command += [str(CELL_FOLDER / cell) for cell in CELL_FILES]
     run(command, folder / f"{name}_{mode}_compile.log")
-    return run(["vvp", "-n", str(image)], folder / f"{name}_{mode}.log")
+    return name, image
+
+
+def simulate(mode, design, netlist, folder):
+    name, image = compile_image(mode, design, netlist, folder)
+    if mode == "bench":
+        return read_bench(run(["vvp", "-n", str(image)], folder / f"{name}_bench.log"))
+    texts = {level: run(["vvp", "-n", str(image), f"+bias_ok={level}"], folder / f"{name}_reset_bias_{level}.log")
+             for level in BIAS_LEVELS}
+    return read_resets(texts)
 
 
 def check_inputs(rtl, with_netlist):
@@ -145,27 +170,33 @@ def main(argv=None):
     folder = options.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seqbench" / options.mode)
     folder.mkdir(parents=True, exist_ok=True)
     rtl = options.rtl.resolve()
-    reader = read_bench if options.mode == "bench" else read_reset
-    key = "failures" if options.mode == "bench" else "unknown"
-    figure = "failures" if options.mode == "bench" else "unknown_outputs"
+    # Misses are short pulses that only an early fall of en explains. They
+    # are counted apart, so that failures still gates everything else.
+    if options.mode == "bench":
+        figures = {"failures": "failures", "misses": "short_pulses"}
+    else:
+        figures = {"unknown": "unknown_outputs"}
 
     try:
         check_inputs(rtl, not options.rtl_only)
-        results = {"rtl": reader(simulate(options.mode, rtl, False, folder))}
+        results = {"rtl": simulate(options.mode, rtl, False, folder)}
         if not options.rtl_only:
-            results["netlist"] = reader(simulate(options.mode, NETLIST, True, folder))
+            results["netlist"] = simulate(options.mode, NETLIST, True, folder)
     except SeqBenchError as error:
         sys.exit(f"error: {error}")
 
     for name, result in results.items():
-        show(name, result["lines"], folder / f"{name}_{options.mode}.log")
+        log = f"{name}_bench.log" if options.mode == "bench" else f"{name}_reset_bias_*.log"
+        show(name, result["lines"], folder / log)
     if options.rtl_only:
         print("netlist: not simulated (--rtl-only)")
     for name, result in results.items():
         if options.mode == "bench":
             print(f"{name}_checks = {result['checks']}")
-        print(f"{name}_{figure} = {result[key]}")
-    print(f"{figure} = {sum(result[key] for result in results.values())}")
+        for key, figure in figures.items():
+            print(f"{name}_{figure} = {result[key]}")
+    for key, figure in figures.items():
+        print(f"{figure} = {sum(result[key] for result in results.values())}")
 
 
 if __name__ == "__main__":

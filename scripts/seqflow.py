@@ -138,8 +138,23 @@ def corner_slacks(path):
     return slacks
 
 
-def worst_by_corner(slacks):
-    return {corner: min(slacks[corner, check] for check in CHECKS) for corner in CORNERS}
+def by_corner(slacks, check):
+    return {corner: slacks[corner, check] for corner in CORNERS}
+
+
+# TIMING VIOLATIONS
+# The final report counts the endpoints with negative setup or hold slack
+# over both corners. Each count must agree in sign with the worst slack of
+# its kind, and every violating endpoint is counted as a violation.
+def timing_violations(final, path):
+    counts = {}
+    for check in CHECKS:
+        count = metric(final, f"finish__timing__drv__{check}_violation_count", path, integer=True)
+        worst = metric(final, f"finish__timing__{check}__ws", path)
+        if (count > 0) != (worst < 0):
+            raise FlowError(f"{path}: {count} {check} violations against a worst {check} slack of {worst:.4f} ns")
+        counts[check] = count
+    return counts
 
 
 # DERATES
@@ -184,7 +199,8 @@ def check_constrained(path):
 #   logs/5_2_route.log           check_antennas after detailed routing
 #   reports/6_drc_count.rpt      KLayout DRC of the final GDS (drc target)
 #   logs/6_report.json           final slew, capacitance and fanout violations,
-#                                worst setup and hold slack over both corners
+#                                setup and hold violations and worst slacks
+#                                over both corners
 #   logs/6_report.log            the SDC that the final report read
 #   reports/6_corner_slack.rpt   setup and hold slack at each corner
 #   reports/6_check_setup.rpt    unconstrained endpoints and missing delays
@@ -206,6 +222,8 @@ def figures(work):
     electrical = {name: metric(final, f"finish__timing__drv__{name}", final_path, integer=True)
                   for name in ("max_slew", "max_cap", "max_fanout")}
 
+    timing = timing_violations(final, final_path)
+
     check_derates(final_sdc(logs / "6_report.log"))
     check_constrained(reports / "6_check_setup.rpt")
     slacks = corner_slacks(reports / "6_corner_slack.rpt")
@@ -214,14 +232,20 @@ def figures(work):
         corner_worst = min(slacks[corner, check] for corner in CORNERS)
         if abs(flow_worst - corner_worst) > SLACK_TOLERANCE_NS:
             raise FlowError(f"worst {check} slack {corner_worst:.4f} ns by corner but {flow_worst:.4f} ns in {final_path}")
-    worst = worst_by_corner(slacks)
 
+    # The slack figures are setup slacks. Hold is judged through its
+    # violation count, which the violations figure includes.
+    setup = by_corner(slacks, "setup")
+    hold = by_corner(slacks, "hold")
     parts = {"routing DRC": route, "antenna pins": antennas, "KLayout DRC": klayout}
     parts |= {name.replace("_", " "): count for name, count in electrical.items()}
+    parts |= {f"{check} endpoints": count for check, count in timing.items()}
     return {
         "violations": sum(parts.values()),
-        "slack_slow_ns": worst["slow"],
-        "slack_fast_ns": worst["fast"],
+        "slack_slow_ns": setup["slow"],
+        "slack_fast_ns": setup["fast"],
+        "hold_slack_slow_ns": hold["slow"],
+        "hold_slack_fast_ns": hold["fast"],
     }, parts, slacks
 
 
@@ -281,8 +305,8 @@ def main():
     for corner in CORNERS:
         print(f"{corner} corner: setup {slacks[corner, 'setup']:.4f} ns, hold {slacks[corner, 'hold']:.4f} ns")
     print(f"violations = {values['violations']}")
-    print(f"slack_slow_ns = {values['slack_slow_ns']:.4f}")
-    print(f"slack_fast_ns = {values['slack_fast_ns']:.4f}")
+    for name in ("slack_slow_ns", "slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns"):
+        print(f"{name} = {values[name]:.4f}")
     return 0
 
 

@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
 from seqflow import (FlowError, antenna_count, corner_slacks, figures, klayout_drc_count,  # noqa: E402
-                     route_drc_count, worst_by_corner)
+                     route_drc_count, by_corner, timing_violations)
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"  # reports written by the flow on this machine
@@ -58,10 +58,14 @@ def test_klayout_count_garbled_fails(tmp_path):
 
 
 # SLACK
-def test_worst_of_setup_and_hold_at_each_corner():
-    worst = worst_by_corner(corner_slacks(CASES / "seqflow_corner_slack.rpt"))
-    assert worst["slow"] == pytest.approx(0.8)  # hold below setup
-    assert worst["fast"] == pytest.approx(-0.3)  # setup below hold, negative
+def test_setup_and_hold_at_each_corner():
+    slacks = corner_slacks(CASES / "seqflow_corner_slack.rpt")
+    setup = by_corner(slacks, "setup")
+    hold = by_corner(slacks, "hold")
+    assert setup["slow"] == pytest.approx(2.5)  # hold is lower, and not taken
+    assert setup["fast"] == pytest.approx(-0.3)
+    assert hold["slow"] == pytest.approx(0.8)
+    assert hold["fast"] == pytest.approx(0.4)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -89,7 +93,9 @@ def work(tmp_path):
     shutil.copy(CASES / "seqflow_route_metrics.json", logs / "5_2_route.json")
     shutil.copy(CASES / "seqflow_route.log", logs / "5_2_route.log")
     shutil.copy(CASES / "seqflow_drc_count.rpt", reports / "6_drc_count.rpt")
-    shutil.copy(CASES / "seqflow_final_metrics.json", logs / "6_report.json")
+    final = json.loads((CASES / "seqflow_final_metrics.json").read_text())
+    final |= {"finish__timing__drv__setup_violation_count": 1, "finish__timing__drv__hold_violation_count": 0}
+    (logs / "6_report.json").write_text(json.dumps(final))
     shutil.copy(CASES / "seqflow_final.sdc", results / "6_1_fill.sdc")
     shutil.copy(CASES / "seqflow_corner_slack.rpt", reports / "6_corner_slack.rpt")
     (reports / "6_check_setup.rpt").write_text("")
@@ -101,9 +107,31 @@ def test_figures_of_a_run(work):
     values, parts, _ = figures(work)
     assert parts["routing DRC"] == 6
     assert parts["antenna pins"] == 2
-    assert values["violations"] == 6 + 2 + 1 + 1
-    assert values["slack_slow_ns"] == pytest.approx(0.8)
+    assert parts["setup endpoints"] == 1
+    assert parts["hold endpoints"] == 0
+    assert values["violations"] == 6 + 2 + 1 + 1 + 1
+    assert values["slack_slow_ns"] == pytest.approx(2.5)
     assert values["slack_fast_ns"] == pytest.approx(-0.3)
+    assert values["hold_slack_slow_ns"] == pytest.approx(0.8)
+    assert values["hold_slack_fast_ns"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("counts, worst, message", [
+    ((0, 0), (-0.3, 0.4), "0 setup violations"),
+    ((1, 3), (-0.3, 0.4), "3 hold violations"),
+    ((1, 0), (0.2, 0.4), "1 setup violations"),
+])
+def test_timing_counts_against_slack_signs(tmp_path, counts, worst, message):
+    final = {"finish__timing__drv__setup_violation_count": counts[0], "finish__timing__drv__hold_violation_count": counts[1],
+             "finish__timing__setup__ws": worst[0], "finish__timing__hold__ws": worst[1]}
+    with pytest.raises(FlowError, match=message):
+        timing_violations(final, tmp_path / "6_report.json")
+
+
+def test_timing_counts_add_up():
+    final = {"finish__timing__drv__setup_violation_count": 2, "finish__timing__drv__hold_violation_count": 3,
+             "finish__timing__setup__ws": -0.3, "finish__timing__hold__ws": -0.1}
+    assert timing_violations(final, "6_report.json") == {"setup": 2, "hold": 3}
 
 
 def edit(path, old, new):
@@ -123,10 +151,12 @@ BASE = "sky130hd/visnel_seq/base"
     lambda work: shutil.copy(FIXTURES / "seqflow_check_setup.rpt", work / "reports" / BASE / "6_check_setup.rpt"),
     lambda work: edit(work / "logs" / BASE / "6_report.json", '"finish__timing__hold__ws": 0.4', '"finish__timing__hold__ws": 0.5'),
     lambda work: edit(work / "logs" / BASE / "6_report.json", '"finish__timing__drv__max_cap": 0,', ""),
+    lambda work: edit(work / "logs" / BASE / "6_report.json", '"finish__timing__drv__hold_violation_count": 0', '"x": 0'),
     lambda work: edit(work / "logs" / BASE / "5_2_route.json", '"detailedroute__route__drc_errors": 6', '"detailedroute__route__drc_errors": 5'),
     lambda work: (work / "logs" / BASE / "6_report.log").write_text("read_db 6_1_fill.odb\n"),
 ], ids=["no slack report", "no routing report", "late derate 1.0", "early derate on cells only",
-        "unconstrained endpoint", "slack against metrics", "missing metric", "router count", "no SDC read"])
+        "unconstrained endpoint", "slack against metrics", "missing metric", "missing hold count", "router count",
+        "no SDC read"])
 def test_damaged_run_fails(work, damage):
     damage(work)
     with pytest.raises(FlowError):

@@ -4,6 +4,7 @@ module visnel_seq_reset_tb;
 
     localparam real PERIOD_NS = 250.0;  // 4 MHz bench clock
     localparam int WAKE_CYCLES = 31;    // synchroniser, RESET and SETTLE
+    localparam real BIAS_DELAY_NS = 600.0;
 
     // Nothing in the sequencer has an initial value. The RTL's variables and
     // the netlist's flip-flop and latch primitives both start at X in Icarus.
@@ -11,6 +12,8 @@ module visnel_seq_reset_tb;
     logic rst_n = 1'b1;
     logic en = 1'b1;
     logic clock_run = 1'b0;
+    logic bias_ok;
+    string bias_level;
     wire en_bias, vcm_track, en_amp, fb_short, ready;
     wire [4:0] outputs = {ready, fb_short, en_amp, vcm_track, en_bias};
     string names [5] = '{"en_bias", "vcm_track", "en_amp", "fb_short", "ready"};
@@ -19,6 +22,7 @@ module visnel_seq_reset_tb;
         .clk(clk),
         .rst_n(rst_n),
         .en(en),
+        .bias_ok(bias_ok),
         .en_bias(en_bias),
         .vcm_track(vcm_track),
         .en_amp(en_amp),
@@ -42,14 +46,46 @@ module visnel_seq_reset_tb;
         for (int i = 0; i < 5; i++) begin
             if (!unknown[i] && $isunknown(outputs[i])) begin
                 unknown[i] = 1'b1;
-                $display("UNKNOWN %s is %b at %0.3f us, %0.3f us after rst_n rose",
-                         names[i], outputs[i], $realtime / 1000.0, ($realtime - release_time) / 1000.0);
+                $display("UNKNOWN %s is %b at %0.3f us, %0.3f us after rst_n rose, bias_ok %s through reset",
+                         names[i], outputs[i], $realtime / 1000.0, ($realtime - release_time) / 1000.0, bias_level);
             end
         end
     endtask
 
     always @(outputs) if (released) look();
     always #10 if (released) look();
+
+    // BIAS DETECTOR
+    // bias_ok holds the level given by +bias_ok (0, 1 or x) through reset.
+    // From the release it rises BIAS_DELAY_NS after the request, unless it is
+    // already high, and it falls with en.
+    realtime request_time;
+
+    initial begin
+        if (!$value$plusargs("bias_ok=%s", bias_level))
+            $fatal(1, "no +bias_ok=0, 1 or x given");
+        if (bias_level == "0") bias_ok = 1'b0;
+        else if (bias_level == "1") bias_ok = 1'b1;
+        else if (bias_level == "x") bias_ok = 1'bx;
+        else $fatal(1, "+bias_ok=%s is not 0, 1 or x", bias_level);
+    end
+
+    task automatic bias_start(input realtime start_time);
+        #(BIAS_DELAY_NS);
+        if (en === 1'b1 && request_time == start_time) bias_ok = 1'b1;
+    endtask
+
+    task automatic request(input realtime start_time);
+        request_time = start_time;
+        fork
+            bias_start(start_time);
+        join_none
+    endtask
+
+    always @(en) begin
+        if (released && en === 1'b1) request($realtime);
+        else if (released) bias_ok = 1'b0;
+    end
 
     task automatic sleep_at(input int edges, input real offset_ns);
         repeat (edges) @(posedge clk);
@@ -77,6 +113,7 @@ module visnel_seq_reset_tb;
         rst_n = 1'b1;
         release_time = $realtime;
         released = 1'b1;
+        request(release_time);
         look();
 
         // first wake straight out of reset, then wakes cut short in each phase
@@ -110,7 +147,8 @@ module visnel_seq_reset_tb;
         sleep_at(WAKE_CYCLES + 5, 170.0);
         repeat (3) @(posedge clk);
 
-        $display("SEQRESET outputs 5 unknown %0d start_unknown %0d", $countones(unknown), start_unknown);
+        $display("SEQRESET bias_ok %s outputs 5 unknown %0d start_unknown %0d",
+                 bias_level, $countones(unknown), start_unknown);
         $finish;
     end
 
