@@ -233,8 +233,9 @@ def figures(work):
         if abs(flow_worst - corner_worst) > SLACK_TOLERANCE_NS:
             raise FlowError(f"worst {check} slack {corner_worst:.4f} ns by corner but {flow_worst:.4f} ns in {final_path}")
 
-    # The slack figures are setup slacks. Hold is judged through its
-    # violation count, which the violations figure includes.
+    # Each corner's slack figure is the worse of its setup and hold slack,
+    # and both are printed as well. A hold violation also counts among the
+    # violations.
     setup = by_corner(slacks, "setup")
     hold = by_corner(slacks, "hold")
     parts = {"routing DRC": route, "antenna pins": antennas, "KLayout DRC": klayout}
@@ -242,8 +243,10 @@ def figures(work):
     parts |= {f"{check} endpoints": count for check, count in timing.items()}
     return {
         "violations": sum(parts.values()),
-        "slack_slow_ns": setup["slow"],
-        "slack_fast_ns": setup["fast"],
+        "slack_slow_ns": min(setup["slow"], hold["slow"]),
+        "slack_fast_ns": min(setup["fast"], hold["fast"]),
+        "setup_slack_slow_ns": setup["slow"],
+        "setup_slack_fast_ns": setup["fast"],
         "hold_slack_slow_ns": hold["slow"],
         "hold_slack_fast_ns": hold["fast"],
     }, parts, slacks
@@ -305,7 +308,8 @@ def main():
     for corner in CORNERS:
         print(f"{corner} corner: setup {slacks[corner, 'setup']:.4f} ns, hold {slacks[corner, 'hold']:.4f} ns")
     print(f"violations = {values['violations']}")
-    for name in ("slack_slow_ns", "slack_fast_ns", "hold_slack_slow_ns", "hold_slack_fast_ns"):
+    for name in ("slack_slow_ns", "slack_fast_ns", "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
+                 "hold_slack_fast_ns"):
         print(f"{name} = {values[name]:.4f}")
     return 0
 

@@ -110,8 +110,10 @@ def test_figures_of_a_run(work):
     assert parts["setup endpoints"] == 1
     assert parts["hold endpoints"] == 0
     assert values["violations"] == 6 + 2 + 1 + 1 + 1
-    assert values["slack_slow_ns"] == pytest.approx(2.5)
+    assert values["slack_slow_ns"] == pytest.approx(0.8)
     assert values["slack_fast_ns"] == pytest.approx(-0.3)
+    assert values["setup_slack_slow_ns"] == pytest.approx(2.5)
+    assert values["setup_slack_fast_ns"] == pytest.approx(-0.3)
     assert values["hold_slack_slow_ns"] == pytest.approx(0.8)
     assert values["hold_slack_fast_ns"] == pytest.approx(0.4)
 
