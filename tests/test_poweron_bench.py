@@ -3,8 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from visnel.poweron_bench import (CASES, PowerOnError, force_ready_lines, judge_case, phase_flops, read_waves,
-                                  rising_edges)
+from visnel.poweron_bench import (PowerOnError, case_file, judge_case, phase_flops, read_waves, rising_edges)
 
 NETLIST = """\
 .subckt visnel_seq clk rst_n en bias_ok en_bias vcm_track en_amp fb_short ready vddd vssa
@@ -19,18 +18,16 @@ xcell10 gated_clk en en_bias vssa vssa vddd vddd en_sync_0 sky130_fd_sc_hd__dfrt
 def waves_text(ready_times, out_at_ready, final=0.85, end=260e-6, step=1e-6):
     """A record with ready pulses at the given times and out stepping to its final value."""
     time = np.arange(0, end + step / 2, step)
-    columns = {"time": time, "v(vdda)": np.full_like(time, 1.8), "v(vddd)": np.full_like(time, 1.8)}
-    for case in CASES:
-        ready = np.zeros_like(time)
-        out = np.full_like(time, final)
-        previous = -1.0
-        for index, start in enumerate(ready_times.get(case, [])):
-            stop = ready_times[case][index + 1] - 5e-6 if index + 1 < len(ready_times[case]) else end + 1
-            ready[(time > start) & (time < stop)] = 1.8
-            out[(time > previous) & (time <= start + step)] = final + out_at_ready[case][index]
-            previous = start + step
-        columns[f"v(out_{case})"] = out
-        columns[f"v(ready_{case})"] = ready
+    ready = np.zeros_like(time)
+    out = np.full_like(time, final)
+    previous = -1.0
+    for index, start in enumerate(ready_times):
+        stop = ready_times[index + 1] - 5e-6 if index + 1 < len(ready_times) else end + 1
+        ready[(time > start) & (time < stop)] = 1.8
+        out[(time > previous) & (time <= start + step)] = final + out_at_ready[index]
+        previous = start + step
+    columns = {"time": time, "v(vdda)": np.full_like(time, 1.8), "v(vddd)": np.full_like(time, 1.8),
+               "v(out)": out, "v(ready)": ready}
     names = list(columns)
     rows = [" ".join(names)] + [" ".join(f"{columns[name][row]:.9e}" for name in names) for row in range(len(time))]
     return "\n".join(rows) + "\n"
@@ -46,11 +43,19 @@ def test_missing_phase_flop_fails():
         phase_flops(NETLIST.replace(" released sky130", " other sky130"))
 
 
-def test_force_lines_hold_slave_high_and_master_low():
-    lines = force_ready_lines(phase_flops(NETLIST))
-    assert "xdut_ready.xseq.xcell9.a_1108_47# vddd force_on" in lines
-    assert "xdut_ready.xseq.xcell9.a_543_47# 0 force_on" in lines
+def test_forced_case_holds_slave_high_and_master_low():
+    lines = case_file("ready", phase_flops(NETLIST))
+    assert "xdut.xseq.xcell9.a_1108_47# vddd force_on" in lines
+    assert "xdut.xseq.xcell9.a_543_47# 0 force_on" in lines
     assert lines.count(" force_switch\n") == 6
+    assert "vrst rst_source 0 {vddd}" in lines
+
+
+def test_other_cases_force_nothing():
+    assert "force" not in case_file("high", phase_flops(NETLIST))
+    late = case_file("late", phase_flops(NETLIST))
+    assert "force" not in late
+    assert "vrst rst_source 0 pwl(0 0 {100u * 1.7 / vdd + 10u} 0" in late
 
 
 # EDGES
@@ -64,35 +69,37 @@ def test_rising_edge_interpolated():
 # CASES
 def test_worst_edge_of_two_wakes_in_either_order():
     for first, second in [(0.5e-3, 4e-3), (4e-3, 0.5e-3)]:
-        waves = read_waves(waves_text({"high": [60e-6, 120e-6]}, {"high": [first, second]}))
+        waves = read_waves(waves_text([60e-6, 120e-6], [first, second]))
         result = judge_case(waves, "high")
         assert len(result["edges"]) == 2
         assert result["distance_mv"] == pytest.approx(4.0, rel=1e-3)
 
 
 def test_distance_sign_and_size():
-    waves = read_waves(waves_text({"late": [112e-6]}, {"late": [-2.5e-3]}))
+    waves = read_waves(waves_text([112e-6], [-2.5e-3]))
     result = judge_case(waves, "late")
     assert result["distance_mv"] == pytest.approx(2.5, rel=1e-3)
     assert result["edges"][0] == pytest.approx(112.5e-6, abs=1e-6)
 
 
 def test_no_ready_edge_gives_no_figure():
-    waves = read_waves(waves_text({}, {}))
+    waves = read_waves(waves_text([], []))
     assert math.isnan(judge_case(waves, "ready")["distance_mv"])
 
 
 def test_late_ready_edge_fails():
-    waves = read_waves(waves_text({"late": [200e-6]}, {"late": [0.0]}))
+    waves = read_waves(waves_text([200e-6], [0.0]))
     with pytest.raises(PowerOnError, match="too late"):
         judge_case(waves, "late")
 
 
 def test_garbled_waves_fail():
-    text = waves_text({"late": [100e-6]}, {"late": [0.0]})
+    text = waves_text([100e-6], [0.0])
     with pytest.raises(PowerOnError, match="not a number"):
         read_waves(text.replace("1.800000000e+00", "1.8x", 1))
     with pytest.raises(PowerOnError, match="no data"):
         read_waves(text.splitlines()[0] + "\n")
     with pytest.raises(PowerOnError, match="garbled"):
         read_waves(text + "1.0 2.0\n")
+    with pytest.raises(PowerOnError, match="no v\\(ready\\)"):
+        read_waves(text.replace("v(ready)", "v(other)", 1))
