@@ -31,7 +31,9 @@ xadc out sample sample_b vsample vdda 0 adc_input
 .control
 set num_threads=1
 save v(vdda) v(vddd) v(out) v(ready)
-tran 10n 260u
+* Steps of up to 1 us carry the ramp, and the clock's edges and the
+* tolerances set the steps while the sequencer runs.
+tran 1u 260u
 
 * The bench finds every ready edge in the record and judges out there
 * against its average over the last 10 us.

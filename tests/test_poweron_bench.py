@@ -103,3 +103,13 @@ def test_garbled_waves_fail():
         read_waves(text + "1.0 2.0\n")
     with pytest.raises(PowerOnError, match="no v\\(ready\\)"):
         read_waves(text.replace("v(ready)", "v(other)", 1))
+
+
+def test_report_prints_none_without_ready(capsys):
+    from visnel.poweron_bench import report
+    report("high", {"final_v": 0.85, "edges": [], "distances": [], "distance_mv": math.nan})
+    assert "distance_mv = none" in capsys.readouterr().out
+    report("high", {"final_v": 0.85, "edges": [60e-6, 90e-6], "distances": [0.5, 4.0], "distance_mv": 4.0})
+    printed = capsys.readouterr().out
+    assert "distance_mv = 4\n" in printed
+    assert "ready_us = 60\n" in printed

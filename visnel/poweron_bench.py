@@ -1,8 +1,9 @@
-"""The power-on bench: both supplies ramp with en high, and the output is judged at every ready edge.
+"""The power-on benches: both supplies ramp with en high, and the output is judged at every ready edge.
 
-Run by signoff as a command bench, like the wake bench.
+Each case is a command bench of its own, run by signoff like the wake bench.
 """
 
+import argparse
 import math
 import re
 import sys
@@ -18,15 +19,15 @@ DECK = ROOT / "benches" / "poweron.sp"
 SEQUENCER = ROOT / "build" / "seq" / "visnel_seq.spice"
 WAVES = "poweron_wave.txt"
 
-# Each case's figure, rst_n source and bench clock window. The clock runs
+# Each case's rst_n source and bench clock window. The clock runs
 # 480 cycles from 20 us in each case, before the flip-flops work at about
 # 0.7 V of vddd and past every ready edge that a working macro gives, except
 # where rst_n holds the sequencer until 10 us after vdda crosses 1.7 V.
 CASES = {
-    "late": {"figure": "rst_late", "rst": "pwl(0 0 {100u * 1.7 / vdd + 10u} 0 {100u * 1.7 / vdd + 10.005u} {vddd})",
+    "late": {"rst": "pwl(0 0 {100u * 1.7 / vdd + 10u} 0 {100u * 1.7 / vdd + 10.005u} {vddd})",
              "clock_start": "{100u * 1.7 / vdd + 5u}", "cycles": 100, "force": False},
-    "high": {"figure": "rst_high", "rst": "{vddd}", "clock_start": "20u", "cycles": 480, "force": False},
-    "ready": {"figure": "forced_ready", "rst": "{vddd}", "clock_start": "20u", "cycles": 480, "force": True},
+    "high": {"rst": "{vddd}", "clock_start": "20u", "cycles": 480, "force": False},
+    "ready": {"rst": "{vddd}", "clock_start": "20u", "cycles": 480, "force": True},
 }
 FINAL_WINDOW_S = 10e-6
 LEAST_AFTER_READY_S = 100e-6
@@ -136,39 +137,36 @@ def judge_case(waves, case):
     return {"final_v": final, "edges": edges, "distances": distances, "distance_mv": max(distances)}
 
 
-def report(results):
-    for case, settings in CASES.items():
-        result = results[case]
-        figure = settings["figure"]
-        print(f"{figure}_final_v = {result['final_v']:.6g}")
-        print(f"{figure}_edges = {len(result['edges'])}")
-        if not result["edges"]:
-            # no ready edge fails the row rather than leaving the case out
-            print(f"{figure}_mv = none")
-            print(f"case {case}: ready never rose")
-            continue
-        print(f"{figure}_ready_us = {result['edges'][0] * 1e6:.4g}")
-        print(f"{figure}_mv = {result['distance_mv']:.4g}")
-        for edge, distance in zip(result["edges"], result["distances"]):
-            print(f"case {case}: ready edge at {edge * 1e6:.3f} us, out {distance:.4g} mV from its final value")
+def report(case, result):
+    print(f"final_v = {result['final_v']:.6g}")
+    print(f"ready_edges = {len(result['edges'])}")
+    if not result["edges"]:
+        # no ready edge fails the row rather than leaving the case out
+        print("distance_mv = none")
+        print(f"case {case}: ready never rose")
+        return
+    print(f"ready_us = {result['edges'][0] * 1e6:.4g}")
+    print(f"distance_mv = {result['distance_mv']:.4g}")
+    for edge, distance in zip(result["edges"], result["distances"]):
+        print(f"case {case}: ready edge at {edge * 1e6:.3f} us, out {distance:.4g} mV from its final value")
 
 
-def main():
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("case", choices=list(CASES))
+    case = parser.parse_args(arguments).case
     try:
-        values = signoff_environment("poweron", PowerOnError)
+        values = signoff_environment(f"poweron {case}", PowerOnError)
+        folder = Path(values["SIGNOFF_DIR"])
         flops = phase_flops(SEQUENCER.read_text())
-        results = {}
-        for case in CASES:
-            folder = Path(values["SIGNOFF_DIR"]) / case
-            folder.mkdir(exist_ok=True)
-            write_macro_setup(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], SEQUENCER, PowerOnError)
-            (folder / "poweron_case.spice").write_text(case_file(case, flops))
-            command_bench.run_deck(folder, DECK, PowerOnError, ERROR_LINE)
-            results[case] = judge_case(read_waves((folder / WAVES).read_text()), case)
+        write_macro_setup(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], SEQUENCER, PowerOnError)
+        (folder / "poweron_case.spice").write_text(case_file(case, flops))
+        command_bench.run_deck(folder, DECK, PowerOnError, ERROR_LINE)
+        result = judge_case(read_waves((folder / WAVES).read_text()), case)
     except (PowerOnError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
-    report(results)
+    report(case, result)
 
 
 if __name__ == "__main__":

@@ -49,6 +49,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Setup slack of -116 ns at both flow corners.** The 10 ns bound from en and rst_n to every load had the 125 ns output delay subtracted on the new combinational paths to en_bias and vcm_track. Those two paths now have their own bound of 135 ns, which leaves the same 10 ns.
 - **en_amp left unconnected in the transistor netlist.** A first RTL drove en_amp and en_bias from the same gate. Yosys wrote one as an assign of the other, and scripts/seq_spice.py does not carry an assign between two ports, so en_amp floated. en_amp is now a flip-flop of its own (the reset phase), so no two outputs share a net.
 - **A stopped clock in sleep would have skipped the next wake-up.** en falling only gated the outputs, and the state returned to IDLE a few clocks later. With the clock stopped first, the next wake found the state still READY and released the amplifier at once. en low now clears every flip-flop asynchronously.
+- **ready stuck high over a stopped reference after a short dip of bias_ok.** A first clock gate ran the clock in READY only while bias_ok itself was low. A dip of bias_ok across one rising edge (20 ns, or 1 ns around the edge) then gave a single gated edge, which put the low into the first synchroniser stage, and the clock stopped again before it reached the second. ready stayed high and the phase never returned to IDLE (sequencer testbench, RTL). The clock now also runs until both synchroniser stages are high again.
 
 ## Drawn core
 
