@@ -148,5 +148,19 @@ record: model
 gain-mismatch: seq layout
 	signoff sim benches/gain_mismatch.toml ac -j 3 --out build/gain_mismatch
 
+# INTEGRATOR FIGURES for the datasheet, run by hand and never by CI
+# The sequencer's pin loads are read from its gate netlist and the kit's tt
+# Liberty after the decks, and a failure in either still prints the other.
+.PHONY: integrator
+INTEGRATOR_BENCHES := linearity overload droop
+integrator: seq layout
+	status=0; \
+	signoff sim benches/integrator.toml $(INTEGRATOR_BENCHES) --corner tt,slow_cold,fast_hot -j 2 \
+		--out build/integrator || status=1; \
+	mkdir -p build/integrator; \
+	$(PYTHON) scripts/pin_loads.py build/seq/visnel_seq.v > build/integrator/pin_loads.txt || status=1; \
+	cat build/integrator/pin_loads.txt; \
+	exit $$status
+
 clean:
 	rm -rf build
