@@ -12,9 +12,12 @@ vdda vdda 0 pwl(0 0 100u {vdd})
 vddd vddd 0 pwl(0 0 100u {vddd})
 
 * DIGITAL INPUTS
-* en is high from the start. rst_n and the bench clock's window come from the
-* case file (rst_source, clk_source).
-ven en_source 0 {vddd}
+* en is high from the start. rst_n and the bench clock's power-on window come
+* from the case file (rst_source, clk_power_on). At 230 us en falls, and at
+* 240 us it wakes the macro again with the supplies settled, on a clock burst
+* of its own, so the final value is that of an ordinary wake.
+ven en_source 0 pwl(0 {vddd} 230u {vddd} 230.005u 0 240.02u 0 240.025u {vddd})
+vclk_wake clk_source clk_power_on pulse(0 {vddd} 239u 5n 5n 120n 250n 48)
 vrun clk_run_source 0 {vddd}
 xinputs en_source clk_source clk_run_source rst_source en clk rst_n vddd 0 digital_inputs
 
@@ -33,10 +36,10 @@ set num_threads=1
 save v(vdda) v(vddd) v(out) v(ready)
 * Steps of up to 1 us carry the ramp, and the clock's edges and the
 * tolerances set the steps while the sequencer runs.
-tran 1u 260u
+tran 1u 300u
 
-* The bench finds every ready edge in the record and judges out there
-* against its average over the last 10 us.
+* The bench finds every ready edge of the power-on, before en falls, and
+* judges out there against its average over the last 10 us.
 set wr_singlescale
 set wr_vecnames
 wrdata poweron_wave.txt v(vdda) v(vddd) v(out) v(ready)

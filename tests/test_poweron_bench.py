@@ -15,7 +15,7 @@ xcell10 gated_clk en en_bias vssa vssa vddd vddd en_sync_0 sky130_fd_sc_hd__dfrt
 """
 
 
-def waves_text(ready_times, out_at_ready, final=0.85, end=260e-6, step=1e-6):
+def waves_text(ready_times, out_at_ready, final=0.85, end=300e-6, step=1e-6):
     """A record with ready pulses at the given times and out stepping to its final value."""
     time = np.arange(0, end + step / 2, step)
     ready = np.zeros_like(time)
@@ -87,9 +87,16 @@ def test_no_ready_edge_gives_no_figure():
     assert math.isnan(judge_case(waves, "ready")["distance_mv"])
 
 
+def test_ready_edge_of_the_later_wake_is_not_judged():
+    waves = read_waves(waves_text([100e-6, 250e-6], [1e-3, 9e-3]))
+    result = judge_case(waves, "late")
+    assert len(result["edges"]) == 1
+    assert result["distance_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_late_ready_edge_fails():
     waves = read_waves(waves_text([200e-6], [0.0]))
-    with pytest.raises(PowerOnError, match="too late"):
+    with pytest.raises(PowerOnError, match="less than 100 us before"):
         judge_case(waves, "late")
 
 
