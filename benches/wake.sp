@@ -1,5 +1,6 @@
 Visnel wake: a wake from discharged holds, then wakes after a 1.25 ms and a 10 ms sleep
 .include setup.spice
+.csparam half_vdd = {vdd / 2}
 
 * The kit's flip-flops lose state between coarse time points at the default
 * tolerances, and the sequencer then skips counts. Both tolerances together
@@ -26,10 +27,9 @@ vddd vddd 0 {vddd}
 * rails in every sleep. It therefore takes the phase that gives the lines the
 * least time. The output's settling runs from the release and does not depend
 * on the kind of wake, so the two later wakes give its worst. A discharged wake
-* with en just after a clock edge settled in 7.323 us with its held lines
-* within 0.073 mV at slow_cold on the extracted core, before the enable
-* buffers were added, inside what the two later wakes printed then (7.33 us,
-* 0.077 mV).
+* with en just after a clock edge settled in 7.323 us at slow_cold on the
+* extracted core, before the enable buffers were added, inside the 7.33 us
+* that the two later wakes printed then.
 ven en_source 0 pwl(0 0 4.97u 0 4.975u {vddd} 254.97u {vddd} 254.975u 0
 + 1505.02u 0 1505.025u {vddd} 1755u {vddd} 1755.005u 0
 + 11755.02u 0 11755.025u {vddd} 12005u {vddd} 12005.005u 0)
@@ -55,7 +55,7 @@ xadc out sample sample_b vsample vdda 0 adc_input
 
 .control
 set num_threads=1
-save v(out) v(en) v(ready) v(xdut.fb_short) v(xdut.xcore.vcm_hold) v(xdut.xcore.ib_ota_hold)
+save v(out) v(en) v(ready) v(xdut.xcore.vcm_track_analog) v(xdut.xcore.vcm_hold) v(xdut.xcore.ib_ota_hold)
 + v(xdut.xcore.xfvf.nhold) v(xdut.xcore.xfvf.phold) v(xdut.xcore.xfvf.cas)
 * Steps of up to 10 us carry the sleeps, and the clock's edges and the
 * tolerances set the steps while awake.
@@ -64,6 +64,11 @@ tran 10u 12010u
 * Each figure counts from its enable edge, and each final value is taken
 * 245 us after it. Every measure is first set to -1, because a failed meas
 * keeps its old value.
+* The release is the buffered vcm_track_analog falling through mid-rail, which
+* opens the track switches 2 to 4 ns after the sequencer's own edge. Each held
+* line is read 1 us later for a comparison with its level in the amplify phase,
+* so its figure holds the settling, the track switch's channel charge and the
+* boost's offset together.
 foreach wake 1 2 3
   let t_en = -1
   let t_release = -1
@@ -75,7 +80,8 @@ foreach wake 1 2 3
   let error_v = abs(v(out) - v_final)
   meas tran t_last when error_v=3m cross=last from=$&t_en to=$&t_final
   meas tran t_ready when v(ready)=0.9 rise=1 from=$&t_en to=$&t_final
-  meas tran t_release when v(xdut.fb_short)=0.9 fall=1 from=$&t_en to=$&t_final
+  meas tran t_release when v(xdut.xcore.vcm_track_analog)=$&half_vdd fall=1 from=$&t_en to=$&t_final
+  let t_held = t_release + 1u
   let settle = (t_last - t_en) * 1e6
   let ready_us = (t_ready - t_en) * 1e6
   let release_us = (t_release - t_en) * 1e6
@@ -86,8 +92,8 @@ foreach wake 1 2 3
   echo "release_us = $&release_us"
   foreach line vcm_hold ib_ota_hold xfvf.nhold xfvf.phold xfvf.cas
     let line_v = -1
-    meas tran line_v find v(xdut.xcore.$line) at=$&t_release
-    echo "release_v $line = $&line_v"
+    meas tran line_v find v(xdut.xcore.$line) at=$&t_held
+    echo "held_v $line = $&line_v"
   end
 end
 

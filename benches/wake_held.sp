@@ -1,17 +1,18 @@
-Visnel wake: levels of the held lines in the reset phase, with track held high
+Visnel wake: levels of the held lines in the amplify phase, with every boost off
 .include setup.spice
 
 * SUPPLIES
 vdda vdda 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 
-* RESET PHASE
+* AMPLIFY PHASE
 * The bench inductors of the held core short each held node to its reference
-* in the operating point, which is the level that the node tracks.
+* in the operating point. With track low the boosts are off, so each reference
+* sits where it rests once the wake has released it.
 vbias bias_level 0 {vddd}
 vamp amp_level 0 {vddd}
-vtrack track_level 0 {vddd}
-vshort short_level 0 {vddd}
+vtrack track_level 0 0
+vshort short_level 0 0
 iambient iin 0 dc 1u
 xh vdda 0 vddd iin tia_out out bias_level amp_level track_level short_level held_core
 

@@ -1,4 +1,4 @@
-"""The wake bench: three wakes of the whole macro, and each held line's distance at the release from its level.
+"""The wake bench: three wakes of the whole macro, and each held line's error once held.
 
 Run by signoff as a command bench. It works in $SIGNOFF_DIR, takes the corner's
 models from $SIGNOFF_HEADER and the analog cells from $SIGNOFF_NETLIST, and
@@ -25,7 +25,7 @@ HELD_LINES = {"vcm_hold": "vcm_hold", "ib_ota_hold": "ib_hold", "xfvf.nhold": "n
               "xfvf.cas": "cas"}
 WAKE_FIGURES = ["settle_us", "ready_us", "final_v", "release_us"]
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-LINE_VALUE = re.compile(r"^(level_v|release_v) (\S+) = (\S+)\s*$")
+LINE_VALUE = re.compile(r"^(level_v|held_v) (\S+) = (\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid|.*\bmeas\w* .*\bfailed\b)",
                         re.IGNORECASE)
 
@@ -77,7 +77,7 @@ def number(text, what):
 
 
 def read_levels(text):
-    """Each held line's level in the held core's operating point, in V."""
+    """Each held line's level in the held core's operating point in the amplify phase, in V."""
     levels = {}
     for line in text.splitlines():
         match = LINE_VALUE.match(line)
@@ -92,7 +92,7 @@ def read_levels(text):
 
 
 def read_wakes(text):
-    """Figures and held-line values at the release of every wake, in the order run."""
+    """Figures of every wake and each held line 1 us after its release, in the order run."""
     wakes = []
     for line in text.splitlines():
         figure = FIGURE.match(line)
@@ -103,9 +103,9 @@ def read_wakes(text):
             if not wakes or figure.group(1) in wakes[-1]:
                 raise WakeError(f"{figure.group(1)} is printed outside a wake or twice in one")
             wakes[-1][figure.group(1)] = number(figure.group(2), f"{figure.group(1)} of wake {len(wakes)}")
-        elif value and value.group(1) == "release_v":
+        elif value and value.group(1) == "held_v":
             if not wakes or value.group(2) in wakes[-1]["lines"]:
-                raise WakeError(f"{value.group(2)} at the release is printed outside a wake or twice in one")
+                raise WakeError(f"{value.group(2)} once held is printed outside a wake or twice in one")
             wakes[-1]["lines"][value.group(2)] = number(value.group(3), f"{value.group(2)} in wake {len(wakes)}")
     if len(wakes) != WAKES:
         raise WakeError(f"the transient printed {len(wakes)} wakes, expected {WAKES}")
@@ -118,6 +118,9 @@ def read_wakes(text):
         for name in ["settle_us", "ready_us", "release_us"]:
             if wake[name] <= 0:
                 raise WakeError(f"wake {index} gives {name} = {wake[name]:g}, so its measure failed")
+        for name, value in wake["lines"].items():
+            if value == -1:
+                raise WakeError(f"wake {index} gives {name} = -1 V once held, so its measure failed")
     return wakes
 
 
@@ -131,7 +134,7 @@ def report(levels, wakes):
             print(f"{figure}_mv = {distances[figure]:.4g}")
         worst = max(distances, key=distances.get)
         print(f"held_mv = {distances[worst]:.4g}")
-        print(f"wake {index}: worst held line {worst}, {distances[worst]:.4g} mV at the release")
+        print(f"wake {index}: worst held line {worst}, {distances[worst]:.4g} mV from its level 1 us after the release")
 
 
 def main():
