@@ -56,8 +56,10 @@ xr2j r2_9 vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
 * BOOST
 * Ten times the current into one unit gives the same open-circuit voltage at a tenth of the source
 * resistance. It joins vcm, not vcm_hold, so its off switch never leaks charge from the hold capacitor.
+* Every boost switch is an NMOS, because a PMOS passing these low lines drops half a volt, and the
+* mirror's ratio then falls short by 0.5% (vcm 1.7 mV under its level at fast_hot).
 xbst bdrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=3 nf=20 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ twenty units, 25 uA
-xbsw vboost track_b bdrain vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain side, so its drop costs no current
+xbsw bdrain vcm_track vboost vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain side, 8 mV drop, so xbst keeps the Vsd of xvcm
 xrb vboost vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ one unit, R2 / 10
 xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron near 1 kOhm against 12 kOhm
 
@@ -65,9 +67,9 @@ xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 * While vcm_track is high, the follower's two reference lines carry extra current into diodes of the same
 * multiples in the follower, so each line slews faster and still settles where its unit diode sets it.
 xbstn bndrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 10 uA, four times xfvfn
-xbswn ib_fvfn track_b bndrain vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, so its drop costs no current
+xbswn bndrain vcm_track ib_fvfn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbsw
 xbstp bpdrain nbias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 5 uA, twice xfvfp
-xbswp ib_fvfp vcm_track bpdrain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbswn
+xbswp ib_fvfp vcm_track bpdrain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbsw
 
 * HOLD
 xhsw vcm vcm_track vcm_hold vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 fC of channel charge, L = 0.5 for low leakage

@@ -25,8 +25,7 @@ xmrefn ibn ibn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.6
 * BOOST DIODES
 * The bias block's boost adds 10 uA to ibn and 5 uA to ibp while the lines track. Each boost diode is
 * joined only while track is high, so a reference line outside tracking sits at its unit's level.
-* Every unit added to a line brings a unit's gate area with it, so four and two units were taken,
-* which leave each line within 0.02 mV of its level at the release at slow_cold.
+* Every unit added to a line brings a unit's gate area with it, so four and two units were taken.
 xmrefn_boost nboost ibn vssa vssa sky130_fd_pr__nfet_01v8 w=40 l=20 nf=4 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ four NMOS units for the 10 uA boost, so ibn keeps its level
 xswn_boost ibn track nboost vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6 $ drain side, its drop leaves the diode saturated
 xmrefp_boost pboost ibp vdda vdda sky130_fd_pr__pfet_01v8 w=100 l=20 nf=2 ad=29 as=29 pd=200.6 ps=200.6 $ two PMOS units for the 5 uA boost, so ibp keeps its level
@@ -50,6 +49,13 @@ xholdp vdda phold sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ PMOS line held to vdda,
 xholdn nhold vssa sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ NMOS line held to vssa, 3.2 pF
 * cas is held as well, because the small cascode diode has strong flicker.
 xholdc cas vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ NMOS line held to vssa, 1.8 pF
+
+* CHARGE CANCELLATION ON CAS
+* The track switch leaves its channel charge on cas as it opens, about 2 mV on the small cascode
+* hold at fast_hot. A half-size dummy on the held side turns on as track falls and takes it back.
+xinv_track_p track_b track vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l = 1, pA of leakage in sleep
+xinv_track_n track_b track vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same
+xdummy_cas cas track_b cas vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half of xtrkc2, source and drain on cas
 
 * SLEEP CLAMPS
 xinvp enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
