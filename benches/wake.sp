@@ -26,10 +26,7 @@ vddd vddd 0 {vddd}
 * line starts from its level, since the clamps pull the other lines to their
 * rails in every sleep. It therefore takes the phase that gives the lines the
 * least time. The output's settling runs from the release and does not depend
-* on the kind of wake, so the two later wakes give its worst. A discharged wake
-* with en just after a clock edge settled in 7.323 us at slow_cold on the
-* extracted core, before the enable buffers were added, inside the 7.33 us
-* that the two later wakes printed then.
+* on the kind of wake, so the two later wakes give its worst.
 ven en_source 0 pwl(0 0 4.97u 0 4.975u {vddd} 254.97u {vddd} 254.975u 0
 + 1505.02u 0 1505.025u {vddd} 1755u {vddd} 1755.005u 0
 + 11755.02u 0 11755.025u {vddd} 12005u {vddd} 12005.005u 0)

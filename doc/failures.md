@@ -60,6 +60,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 ## Benches
 
 - **The wake bench ran out of its 45 minutes on the extracted core at tt.** ngspice takes about 100 time steps for each cycle of the bench clock, because every 5 ns edge is resolved at the tolerances that the kit's flip-flops need, so the whole-circuit decks spend most of their time on clock cycles that change nothing after ready. A 12 us slice of the pulse deck took 390 s on the extracted core against 296 s on the schematic. The bench clock now runs in bursts that end a few microseconds after ready (64 cycles a wake in the wake bench, 80 cycles in the pulse bench). The current bench stops its clock only between ready and 1 us before en falls, because its power-down figure must include the clock gate's input toggling in sleep, and its active figure is vdda's alone. The decks use the KLU solver, which gave the same waveforms to within 1 uV in 21% less time. At tt on the extracted core the pulse bench now takes 10 minutes (30 before) and the current bench 14 minutes (31 before) with the same figures, and the time-outs are 90 minutes for the wake and current benches and 60 for the pulse bench.
+- **A discharged wake at the late enable phase is not among the three wakes.** The deck has one discharged wake, at the phase that gives the held lines the least time, and two later wakes at the phase that gives the output the least. A discharged wake with en just after a clock edge settled in 7.323 us at slow_cold (extracted core, a run by hand before the enable buffers were added), inside the 7.33 us of the two later wakes in the same run, so the case was not added.
 - **The wake bench spent half its time asleep.** `tran 1u 12010u` capped every step at 1 us, so the 11.5 ms of sleep with the clock stopped cost about 12,000 steps of the whole circuit, as many as its 192 clock cycles. The step cap is now 10 us, which the clock's edges and the tolerances override while awake, and with the shorter wake each burst is 48 cycles. On the extracted core on this machine the bench took 8 min 47 s at tt, 9 min 58 s at slow_cold and 8 min 27 s at fast_hot before (each alone beside other runs), and 4 min 57 s, 5 min 22 s and 5 min 28 s after (three corners in parallel with a fourth run), with the held core's operating point included.
 - **The current bench crawled and then stopped at slow_cold once the enable buffers and the new sequencer met.** The macro's vddd came through a 0 V meter in series with the bench's vddd. With both changes in, the deck's operating point needed source stepping, the transient ran at about 1 us of simulated time a minute with KLU at tt and fast_hot, and at slow_cold it stopped with "Timestep too small" at 5.51 us, in the reset phase. The same deck reached 6 us in 23 s with the meter removed, and in 21 s with the default solver in place of KLU. The macro's vddd now has a source of its own, which is the same circuit for ideal supplies, and the whole deck runs in 190 s at slow_cold with KLU (240 s without it), with 112.5 uA active and 26.0 nA in power-down (extracted core, run by hand on the deck that signoff wrote).
 - **Headroom copies of the OTA out of date.** The headroom bench reads the extracted OTA through kit copies of its devices, and the mirror's copies were still W/L = 12/12 after the OTA's mirror went to 24/12, so the bench read a device that no longer existed. The copies were resized, and a test now compares each copy with its device in the OTA's netlist.
