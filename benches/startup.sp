@@ -1,6 +1,7 @@
-* visnel_bias start-up from the enable edge and from slow supply ramps
+* visnel_bias start-up from the enable edge, from slow supply ramps and from the stopped state
 
 .include spice/visnel_bias.spice
+.include spice/visnel_levels.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * Trapezoidal integration rings on the probe currents once they have settled
@@ -10,11 +11,16 @@
 .option method=gear
 
 * ENABLE EDGE
-* The supply is up from the start and en rises at 10 us, with vcm_track as the sequencer drives it.
+* The supply is up from the start and en rises at 10 us, with vcm_track as the
+* sequencer drives it. The line reaches the block through its enable buffer on
+* vdda, as in the core, since a vddd-level en at a lower vddd leaves the
+* block's minimum-length clamp on pbias partly on (1.95 uA in place of
+* 2.52 uA at ff, 85 C, vdda 1.95 V, vddd 1.7 V).
 vsup_edge vdda_edge 0 {vdd}
 vdig vddd 0 {vddd}
 ven_src en_in 0 pulse(0 {vddd} 10u 1n 1n 1 2)
-xbuf_edge en_in 0 0 vddd vddd en_edge sky130_fd_sc_hd__buf_2
+xbuf_edge en_in 0 0 vddd vddd en_seq sky130_fd_sc_hd__buf_2
+xlevel_edge vdda_edge 0 en_seq en_edge visnel_enable_buffer
 xdut_edge vdda_edge 0 en_edge en_edge hold_edge ota_edge fvfp_edge fvfn_edge ok_edge visnel_bias
 vm_edge ota_edge_d ota_edge 0
 xload_ota_edge ota_edge_d ota_edge_d vdda_edge vdda_edge sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -52,21 +58,41 @@ cw_fvfp_slow fvfp_slow 0 0.5p
 cw_fvfn_slow fvfn_slow 0 0.5p
 cw_hold_slow hold_slow 0 0.5p
 
+* RESTART
+* en is high from the start and the reference begins in its stopped state
+* (nbias at vssa, pbias and ydet at vdda), as a supply disturbance can leave
+* it. vcm_track is low, as in the amplify phase.
+vsup_restart vdda_restart 0 {vdd}
+xdut_restart vdda_restart 0 vdda_restart 0 hold_restart ota_restart fvfp_restart fvfn_restart ok_restart visnel_bias
+vm_restart ota_restart_d ota_restart 0
+xload_ota_restart ota_restart_d ota_restart_d vdda_restart vdda_restart sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfp_restart fvfp_restart fvfp_restart vdda_restart vdda_restart sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_fvfn_restart fvfn_restart fvfn_restart 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ota_restart ota_restart 0 0.5p
+cw_fvfp_restart fvfp_restart 0 0.5p
+cw_fvfn_restart fvfn_restart 0 0.5p
+cw_hold_restart hold_restart 0 0.5p
+.ic v(xdut_restart.nbias)=0 v(xdut_restart.pbias)={vdd} v(ok_restart)={vdd}
+
 .control
 set num_threads=1
-save i(vm_edge) i(vm_fast) i(vm_slow) v(en_edge) v(vdda_fast)
+save i(vm_edge) i(vm_fast) i(vm_slow) i(vm_restart) v(en_edge) v(vdda_fast) v(ok_edge)
 tran 10n 1.03m
 
 * FINAL CURRENTS
 meas tran final_edge avg i(vm_edge) from=125u to=130u
 meas tran final_fast avg i(vm_fast) from=125u to=130u
 meas tran final_slow avg i(vm_slow) from=1.025m to=1.03m
+meas tran final_restart avg i(vm_restart) from=125u to=130u
 let error_edge = abs(i(vm_edge) / final_edge - 1)
 let error_fast = abs(i(vm_fast) / final_fast - 1)
 let error_slow = abs(i(vm_slow) / final_slow - 1)
+let error_restart = abs(i(vm_restart) / final_restart - 1)
 
-* A reference that never started ends near zero current. Its figure is then
-* printed as none, which fails the row rather than leaving the case out.
+* A reference that never started ends near zero current. Its settling time
+* is then not measured, since a failed measure would void every copy's
+* figures, and it prints none, which fails the row rather than leaving the
+* case out.
 let least_current = 1u
 
 * FROM THE ENABLE EDGE
@@ -75,7 +101,9 @@ let settle_edge = -1
 meas tran en_high max v(en_edge)
 let en_mid = v(en_edge) - en_high / 2
 meas tran edge_at when en_mid=0 rise=1
-meas tran settle_edge when error_edge=0.05 fall=last
+if final_edge > least_current
+  meas tran settle_edge when error_edge=0.05 fall=last
+end
 if (final_edge > least_current) & (edge_at > 0) & (settle_edge > edge_at)
   let start_us = (settle_edge - edge_at) * 1e6
   echo "start_us = $&start_us"
@@ -93,8 +121,12 @@ end
 meas tran vdd_final find v(vdda_fast) at=125u
 let settle_fast = -1
 let settle_slow = -1
-meas tran settle_fast when error_fast=0.05 fall=last
-meas tran settle_slow when error_slow=0.05 fall=last
+if final_fast > least_current
+  meas tran settle_fast when error_fast=0.05 fall=last
+end
+if final_slow > least_current
+  meas tran settle_slow when error_slow=0.05 fall=last
+end
 let cross_fast = 100u * 1.7 / vdd_final
 let cross_slow = 1m * 1.7 / vdd_final
 foreach ramp fast slow
@@ -115,12 +147,45 @@ foreach ramp fast slow
   end
 end
 
+* DETECTOR LEVEL
+* ydet is also bias_ok's input, so its drop under vdda while running and its
+* rise to 90% of that level after the enable edge are printed.
+meas tran ydet_final avg v(ok_edge) from=125u to=130u
+let ydet_drop_mv = (vdd_final - ydet_final) * 1e3
+let ydet_90 = 0.9 * ydet_final
+let ydet_at = -1
+if final_edge > least_current
+  meas tran ydet_at when v(ok_edge)=ydet_90 rise=1 from=10u
+end
+if (ydet_at > edge_at) & (edge_at > 0)
+  let ydet_rise_us = (ydet_at - edge_at) * 1e6
+  echo "ydet_rise_us = $&ydet_rise_us"
+else
+  echo "ydet_rise_us = none"
+end
+echo "ydet_drop_mv = $&ydet_drop_mv"
+
+* FROM THE STOPPED STATE
+let settle_restart = -1
+if final_restart > least_current
+  meas tran settle_restart when error_restart=0.05 fall=last
+end
+if (final_restart > least_current) & (settle_restart > 0)
+  let restart_us = settle_restart * 1e6
+  echo "restart_us = $&restart_us"
+else
+  echo "restart_us = none"
+  echo "restart: the reference stayed in its stopped state"
+end
+
 let edge_ua = final_edge * 1e6
 let fast_ua = final_fast * 1e6
 let slow_ua = final_slow * 1e6
 echo "edge_ua = $&edge_ua"
 echo "ramp_100us_ua = $&fast_ua"
 echo "ramp_1ms_ua = $&slow_ua"
+let restart_ua = final_restart * 1e6
+echo "restart_ua = $&restart_ua"
 .endc
 
 .end

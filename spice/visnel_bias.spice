@@ -23,12 +23,22 @@ xr1f r1_5 vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
 
 * START-UP
 * ydet starts at ground, so xst injects into nbias until the reference charges ydet through xdet.
-* Once running, ydet sits at vdda and the start-up draws no current.
+* Once running, ydet sits near vdda and the start-up draws no current.
 xsten sa en_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cuts the start path when disabled
 xst nbias ydet sa vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kick well above the 1.25 uA core current
 xdet ydet pbias vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one unit, charges ydet in well under 1 us
 xydis ydet en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ resets ydet while disabled
 xcy ydet vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF holds ydet low through a slow supply ramp
+
+* DETECTOR SINK
+* Without it a stopped reference leaves ydet charged and the start-up off, a second DC state while en is high.
+* The sink pulls ydet down whenever xdet's current falls below it, so the start-up fires again. It is sized
+* at least four times under xdet's unit current and hundreds of times over xdet's leakage when stopped.
+* Only the short switch sits on en, since the stack's 240 um^2 of gate would put 2 pF on that line.
+xsink_a ydet vdda sink_1 vssa visnel_sink_stack $ 24 units in series: 142, 128, 159 nA at tt, slow_cold, fast_hot, 243 nA at ff, -20 C, 1.95 V
+xsink_b sink_1 vdda sink_2 vssa visnel_sink_stack $ xdet: 1.31, 0.99, 2.01 uA and 1.00 uA there with high R, at most 0.25 nA stopped at ff, 85 C
+xsink_c sink_2 vdda sink_3 vssa visnel_sink_stack $ leaves ydet 6 to 21 mV under vdda while running
+xsinken sink_3 en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ opens the sink in sleep
 
 * SLEEP CLAMPS
 xclp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every PMOS gate to vdda
@@ -74,3 +84,15 @@ xhsw vcm vcm_track vcm_hold vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.
 xch vcm_hold vssa sky130_fd_pr__cap_mim_m3_1 w=105 l=105 $ about 22 pF, so the pair couples less tail noise onto the held node
 
 .ends visnel_bias
+
+* Eight long devices in series, one third of the detector sink
+.subckt visnel_sink_stack top gate bottom body
+x1 top gate n1 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x2 n1 gate n2 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x3 n2 gate n3 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x4 n3 gate n4 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x5 n4 gate n5 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x6 n5 gate n6 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x7 n6 gate n7 body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+x8 n7 gate bottom body sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends visnel_sink_stack
