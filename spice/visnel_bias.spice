@@ -5,8 +5,6 @@
 * ENABLE LOGIC
 xinv_en_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xinv_en_n en_b en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
-xinv_tr_p track_b vcm_track vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-xinv_tr_n track_b vcm_track vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 * BETA MULTIPLIER
 * Weak-inversion NMOS pair with K = 11.5. I0 R1 is about n UT ln(K), 90 mV at 27 C.
