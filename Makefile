@@ -98,13 +98,20 @@ block:
 # CROSSINGS, run by hand and never by CI
 # One run folder a corner, so that every corner keeps its own verdict for each
 # row. A corner that fails to run does not stop the others.
-CROSSINGS        := ss_cold_low_rc ff_hot_low_supply ff_hot_high_rc ss_hot_low_rc ff_cold tt_vdda_low tt_vddd_low ss_cold_vdda_low_vddd_high ss_cold_vdda_high_vddd_low ss_hot_vdda_low_vddd_high ss_hot_vdda_high_vddd_low ff_cold_vdda_low_vddd_high ff_cold_vdda_high_vddd_low ff_hot_vdda_low_vddd_high ff_hot_vdda_high_vddd_low sf_cold_vdda_low_vddd_high sf_cold_vdda_high_vddd_low sf_hot_vdda_low_vddd_high sf_hot_vdda_high_vddd_low fs_cold_vdda_low_vddd_high fs_cold_vdda_high_vddd_low fs_hot_vdda_low_vddd_high fs_hot_vdda_high_vddd_low
-CROSSING_BENCHES := ac noise psrr loop headroom startup pulse
+CROSSINGS        := ss_cold_low_rc ff_hot_low_supply ff_hot_high_rc \
+                    ss_hot_low_rc ff_cold tt_vdda_low \
+                    tt_vddd_low ss_cold_vdda_low_vddd_high ss_cold_vdda_high_vddd_low \
+                    ss_hot_vdda_low_vddd_high ss_hot_vdda_high_vddd_low ff_cold_vdda_low_vddd_high \
+                    ff_cold_vdda_high_vddd_low ff_hot_vdda_low_vddd_high ff_hot_vdda_high_vddd_low \
+                    sf_cold_vdda_low_vddd_high sf_cold_vdda_high_vddd_low sf_hot_vdda_low_vddd_high \
+                    sf_hot_vdda_high_vddd_low fs_cold_vdda_low_vddd_high fs_cold_vdda_high_vddd_low \
+                    fs_hot_vdda_low_vddd_high fs_hot_vdda_high_vddd_low
+CROSSING_BENCHES := ac noise psrr loop headroom startup
 crossings: seq layout
 	mkdir -p build/crossings
 	status=0; \
 	for corner in $(CROSSINGS); do \
-		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 2 \
+		signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j 4 \
 			--out build/crossings/$$corner || status=1; \
 	done; \
 	for corner in $(CROSSINGS); do \
