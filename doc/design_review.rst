@@ -379,3 +379,130 @@ drawn macro are built.
      - The project rows levels_static_current (at every corner, vddd at
        1.7 and 1.95 V) and levels_static_current_low_vdda (fast_hot
        devices, vdda 1.7 V, vddd 1.95 V), at most 2 nA.
+
+Review of the quiet enables and the shorter wake
+------------------------------------------------
+
+The change that buffered the enables onto vdda, reordered the held-line
+switches, added the follower's boost branches and shortened the wake was
+reviewed by reading its netlists, RTL and benches and by decks of the
+review's own. Three serious faults passed every row. The start-up, power-on
+and held-line plans that answer them were reviewed again by reading (S1, S2).
+Figures in the last column are from the sign-off run named in the README,
+with visnel_tia extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - The wake deck took the release from fb_short on vddd, 3 to 4 ns
+       before the buffered vcm_track opens the track switches, and compared
+       each line with its level with track high and the boosts on, so it saw
+       settling alone. Read after the release at fast_hot, cas was 2.55 mV
+       and vcm_hold 2.06 mV from their levels.
+     - serious
+     - The wake deck reads every held line 1 us after vcm_track_analog falls
+       through mid-rail and compares it with an operating point of the held
+       core in the amplify phase. The boost switches of the bias block are
+       NMOS, so each boost mirror keeps its ratio, and a half-size dummy on
+       cas takes back the track switch's channel charge.
+     - held_lines (at most 2 mV, every corner, both enable phases):
+       HELD_FIGURES. The planted fault follower_pline_tracks_on_enable (the
+       follower's PMOS line and its boost diodes left on en) is caught by
+       held_lines. A line whose reference settles within the microsecond
+       cannot be caught by this figure, because a line left tracking sits at
+       its reference's level, so the noise row keeps catching
+       vcm_hold_switch_on_enable.
+   * - Q2
+     - With en and rst_n high while both supplies ramp in 100 us, the
+       sequencer counted from vddd of 0.7 V, released the lines at vdda of
+       0.70 V (tt), and ready rose over an output near -0.05 V with the
+       clock gated off, so nothing repeated the wake.
+     - serious
+     - The start-up detector's state is buffered onto vddd as bias_ok. Its
+       synchronised copy gates the step from RESET to SETTLE, and its loss
+       in SETTLE or READY returns the phase to IDLE. The datasheet requires
+       rst_n low until both supplies are in range.
+     - The power-on benches at every corner (poweron_rst_late,
+       poweron_rst_high, poweron_forced_ready, at most 3 mV): POWERON_FIGURES.
+       The sequencer testbench drives bias_ok in every phase.
+   * - Q3
+     - The detector ydet was pulled down only while disabled, so the
+       reference's stopped state was a DC solution while en was high, and
+       ngspice's operating point landed in it at ff, 85 C with vddd 1.7 V
+       and vdda 1.95 V.
+     - serious
+     - A weak sink of 24 long NMOS devices in series (128 to 243 nA, against
+       xdet's 0.99 to 2.0 uA) pulls ydet down whenever the reference current
+       falls, and opens in sleep.
+     - bias_restart and bias_restart_cold_high_supply (at most 10 us from
+       the stopped state): RESTART_FIGURES. The planted fault
+       bias_no_detector_sink is caught by bias_restart. ``make crossings``
+       runs the small-signal and start-up benches at 16 crossings with vddd
+       at the other end of its range from vdda.
+   * - Q4
+     - fb_short = ~(clear_n & released) gives a pulse far shorter than a
+       clock when en falls just after the edge that sets released, and the
+       RTL's comment said the outputs could not glitch.
+     - moderate
+     - Not removed. Any line that a clock edge moves and that en's fall must
+       move back at once pulses for as long as en leaves it, and only a
+       delayed shutdown or a clock after en falls would change that. The
+       RTL's comment now says so.
+     - The sequencer testbench flags every output pulse shorter than a
+       clock, with en falling at six offsets after the edges of every phase.
+       The pulses that en's own fall ends are listed as misses (short_pulses,
+       SHORT_FIGURES) and stand in signoff/pending
+       (review_q4_short_pulses); any other short pulse is a failure.
+   * - Q5
+     - The levels deck loaded vcm_track with 5.7 um^2 of gate, about 3 um^2
+       short of the boost switches it drives.
+     - moderate
+     - Each line is loaded with the gate area of every device it drives in
+       the bias block, the OTA, the feedback and the follower, the drawn
+       core's wiring and the route estimate, and the bias_ok buffer with a
+       synchroniser flip-flop.
+     - levels_static_current and levels_static_current_low_vdda, with the
+       slowest edge printed (edge_ns).
+   * - Q6
+     - Document figures that no run of the circuit as built gave: the vddd
+       margin, held-line and start-up figures, the sequencer's area, hold
+       slacks quoted as the slack, older runs in the failure notes and in
+       this review, and crossings and plots from before the circuit.
+     - moderate
+     - Every figure in README.md and doc/ names its run. The crossings and
+       the plots whose circuit changed were run again.
+     - The README's results table and its runs, doc/crossings.md.
+   * - Q7
+     - The datasheet gave no logic levels, clock range, wake formula, en
+       timing, rst_n rule, droop, supply order, vddd current, output range,
+       overload behaviour or output state in sleep.
+     - moderate
+     - The datasheet has a section for the integrator with each of these.
+     - ``make integrator`` (linearity, overload, droop, pin loads) and the
+       current and power-on benches.
+   * - S1
+     - The clock was gated off in READY, so a synchronised bias_ok could not
+       act there, and a power-up whose phase flip-flops came up in READY
+       would never track a line.
+     - serious
+     - The clock runs in READY while bias_ok, or either stage of its
+       synchroniser, is low, and a low synchronised bias_ok in SETTLE or
+       READY returns the phase to IDLE.
+     - The sequencer testbench drops bias_ok in READY, briefly and for
+       good, and the planted logic fault seq_bias_ok_ignored_in_ready is
+       caught by sequencer_bench. poweron_forced_ready holds the phase
+       flip-flops in READY until vddd reaches 0.9 V.
+   * - S2
+     - Counting the wake from bias_ok would start it 3 or 4 clocks later and
+       push the slow_cold wake to about 8.1 to 8.3 us.
+     - serious
+     - The count starts from en, and bias_ok gates only the step from RESET
+       to SETTLE, by which time the reference has run for 4.75 us.
+     - wake_worst_phase (at most 8 us): WAKE_FIGURES.
