@@ -7,7 +7,7 @@
 .subckt visnel_enable_buffer vdda vssa in out
 xin_p mid in vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off with 0.25 V of Vsg when vddd is the lower supply, 7 pA
 xin_n mid in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives only the 25 fF of the output stage
-xout_p out mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the 170 fF of en_bias in about 10 ns at slow_cold
+xout_p out mid vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ charges the 158 fF of en_bias in about 10 ns at slow_cold
 xout_n out mid vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS width for a similar fall time
 .ends visnel_enable_buffer
 

@@ -8,6 +8,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **vcm sigma of 15 mV (tt, mismatch).** Matched units of W = 2, L = 2 um were too small. Units of W = 4, L = 4 um cut the spread but slowed start and tracking to 2.43 us, so W = 3, L = 3 um was kept (10.5 mV sigma at slow_cold).
 - **False droop on the held vcm in the block bench.** A 1e6 H DC-setting inductor on vcm_hold discharged it by 0.031 mV at fast_hot. It was raised to 1e9 H, which resonates with the hold capacitor near 1.5 Hz.
 
+- **The reference's stopped state was a DC solution while en was high.** ydet was pulled down only while disabled, so a reference that stopped left the start-up off. A sink of 24 nfet_01v8 of w = 0.5, l = 20 in series now pulls ydet down whenever xdet's current falls, 142 nA at tt against xdet's 1.31 uA (startup bench, schematic). A stack of w = 0.42 devices gave no operating point at ss, so the units are w = 0.5. The stack's gates sit on vdda and only a short switch on en, since 240 um^2 of gate on en would have added 2 pF to en_bias.
+- **One restart that never started voided the whole start-up run.** A failed measure that later lines use voids every figure of the run, so bias_startup went unmeasured as well. Each settling measure now runs only where that copy's final current exceeds 1 uA, and a copy that never started prints none.
+- **The start-up copy at split supplies took en at vddd's level.** At ff, 85 C with vdda 1.95 V and vddd 1.7 V the bias block's minimum-length clamp on pbias stayed partly on, which gave 1.95 uA in place of 2.52 uA and a start-up of 1.59 us in place of 1.33 us. The copy now takes en through the vdda enable buffer, as the core does.
+
 ## OTA and feedback
 
 - **Reset-phase margin of 56.7 degrees at fast_hot.** A 3.2 kOhm nulling resistor sat close to 1/gm of the second-stage driver, so its zero added no phase. It was raised to 6.2 kOhm, which puts a left-half-plane zero below crossover and gives 68.6 degrees in the block bench.
