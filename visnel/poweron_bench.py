@@ -20,14 +20,15 @@ SEQUENCER = ROOT / "build" / "seq" / "visnel_seq.spice"
 WAVES = "poweron_wave.txt"
 
 # Each case's rst_n source and the bench clock's power-on window. With rst_n
-# tied high the clock runs 400 cycles from 30 us, before the flip-flops work
-# at about 0.7 V of vddd, to 130 us, 30 us past the end of the ramp. With
-# rst_n released late it runs from 5 us before that release for 100 cycles.
+# tied high the clock runs 340 cycles from 30 us, before the flip-flops work
+# at about 0.7 V of vddd, to 115 us, 15 us past the end of the ramp and past
+# the last ready edge of a wake released at the settled supply. With rst_n
+# released late it runs from 5 us before that release for 100 cycles.
 CASES = {
     "late": {"rst": "pwl(0 0 {100u * 1.7 / vdd + 10u} 0 {100u * 1.7 / vdd + 10.005u} {vddd})",
              "clock_start": "{100u * 1.7 / vdd + 5u}", "cycles": 100, "force": False},
-    "high": {"rst": "{vddd}", "clock_start": "30u", "cycles": 400, "force": False},
-    "ready": {"rst": "{vddd}", "clock_start": "30u", "cycles": 400, "force": True},
+    "high": {"rst": "{vddd}", "clock_start": "30u", "cycles": 340, "force": False},
+    "ready": {"rst": "{vddd}", "clock_start": "30u", "cycles": 340, "force": True},
 }
 # en falls at 230 us and wakes the macro again at 240 us, and the final value
 # is the average of out over the last 10 us of that wake.

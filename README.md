@@ -1,6 +1,6 @@
 # Visnel
 
-Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses, wakes within 7.34 us of its enable at the worst corner and enable phase (wake bench, extracted core), and keeps the noisy digital supply of its sequencer 100 dB or more below the signal.
+Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses, wakes within ⟨WAKE⟩ us of its enable at the worst corner and enable phase (wake bench, extracted core), and passes its sequencer's noisy supply to the output at ⟨VDDD1M⟩ dB or less up to 1.2 MHz (psrr bench, extracted core).
 
 ```
                          Rf 100k || Cf 5.9p
@@ -14,22 +14,22 @@ Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wear
   +-------------------+---------------------+  levels  +---------------------+
   | beta multiplier, start-up, vcm = PTAT   |<--[vdda]--| sequencer (vddd)    |<-- en, rst_n, clk
   | I R, bias currents to OTA and FVF       |          | en_bias en_amp      |--> ready
-  +-----------------------------------------+          | fb_short vcm_track  |
-                                                       +---------------------+
+  | start-up detector                       |--[vddd]->| fb_short vcm_track  |
+  +-----------------------------------------+ bias_ok  +---------------------+
 ```
 
 The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with the reason for each device's size beside it. The OTA and its feedback network are drawn as one cell, visnel_tia, and every bench of the sign-off simulates its extracted netlist. The bias block and the follower are simulated as schematics with estimated wire loads. The sequencer is synthesisable SystemVerilog (rtl/visnel_seq.sv), which make synthesises with Yosys to sky130_fd_sc_hd cells. Every whole-circuit bench simulates that gate netlist at transistor level with the kit's cell netlists.
 
 | block | file | what it holds |
 |---|---|---|
-| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, self-disabling start-up, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking |
+| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, a start-up whose detector (ydet) a weak sink pulls down whenever the reference current falls, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking, all boost switches NMOS |
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
-| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), of l = 1 devices so that it draws no static current when vddd is above or below vdda |
-| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, boost diodes beside the reference diodes |
-| sequencer | rtl/visnel_seq.sv | two-flop synchroniser, 5-bit counter, phase register whose bits are the flags, clock gate, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
+| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), and one on vddd that brings the detector's state to the sequencer as bias_ok, all of l = 1 devices so that they draw no static current when vddd is above or below vdda |
+| FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, a half-size dummy switch on the cascode line, boost diodes beside the reference diodes |
+| sequencer | rtl/visnel_seq.sv | two-flop synchronisers for en and bias_ok, 5-bit counter, phase register whose bits are the flags, clock gate that also runs in READY while bias_ok is low, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
-| top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer) |
+| top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer, joined by bias_ok besides the four enables) |
 
 The whole macro draws 119.6 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
 
@@ -72,24 +72,25 @@ Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and 
 
 ## Quiet enables
 
-vddd is the noisy rail, and the sequencer's lines swing to it. Two changes keep it off the held lines. In every held line the switch on the block's enable sits on the reference side, and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no gate in the analog core is driven from vddd. The buffers use l = 1 devices throughout, because a minimum-length input stage on vdda leaks when its input sits at a lower vddd. The figures below are the psrr bench on the extracted core before the change (`signoff sim signoff/visnel.toml psrr`, 2026-12-26) and after it (the sign-off run of the table).
+vddd is the noisy rail, and the sequencer's lines swing to it. Two choices keep it off the held lines. In every held line the switch on the block's enable sits on the reference side, and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no gate in the analog core is driven from vddd. The buffers use l = 1 devices throughout, because a minimum-length input stage on vdda leaks when its input sits at a lower vddd. The gain from vddd to out is ⟨VDDD1K⟩ dB or less at 1 kHz and ⟨VDDD1M⟩ dB or less at 1.2 MHz at the three corners (psrr bench, sign-off run of the table).
 
-| gain from vddd to out (dB) | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| 1 kHz, before | -65.1 | -64.5 | -65.7 |
-| 1 kHz, after | -210.6 | -212.9 | -212.0 |
-| 1.2 MHz, before | -62.4 | -62.9 | -61.7 |
-| 1.2 MHz, after | -99.8 | -105.0 | -102.4 |
-
-Each change alone keeps vddd near -100 dB at 1.2 MHz, because the other still blocks the path: the old switch order on the follower's sink line with the buffers in place reads -99.8 dB at tt, and the follower wired to the unbuffered lines with the new order -100.3 dB. So no single slip of that kind can reach the vddd rows, and the planted circuit fault of this work is a buffer whose input stage is drawn at minimum length (tests/faults/levels_short_input_stage.patch). The levels row catches it at 313.7 nA at fast_hot with vddd at 1.7 V.
+Each choice alone keeps vddd near -100 dB at 1.2 MHz, because the other still blocks the path, so the planted circuit fault of the enables is a buffer whose input stage is drawn at minimum length (tests/faults/levels_short_input_stage.patch), which the levels row catches.
 
 ## Held lines and the wake
 
-vcm, the OTA's bias line and the follower's sink, load and cascode lines are clamped to the rails in sleep and tracked again at each wake. The bias enable and vcm_track now follow en through one gate, without the synchroniser, so the lines track from the enable edge. The follower's two reference lines get boost branches of 10 and 5 uA from the bias block into matched diodes of the same length while they track, and the reset and settle phases are 17 and 12 clocks. The release then comes 4.78 to 4.98 us after the enable edge, and the output is within 3 mV of its final value 2.36 us later at slow_cold. Before the change the wake was 9.58 us at tt, 10.08 us at slow_cold and 9.14 us at fast_hot.
+vcm, the OTA's bias line and the follower's sink, load and cascode lines are clamped to the rails in sleep and tracked again at each wake. The bias enable and vcm_track follow en through one gate, without the synchroniser, so the lines track from the enable edge. The follower's two reference lines get boost branches of 10 and 5 uA from the bias block into matched diodes of the same length while they track, and the reset and settle phases are 17 and 12 clocks. The release comes 4.78 to 4.99 us after the enable edge, and the output is within 3 mV of its final value ⟨WAKE⟩ us after it at slow_cold, the worst corner.
 
-The wake bench first takes each held line's level from an operating point of the held core in the reset phase, then runs three wakes in one transient. The first wake starts from discharged hold capacitors with en 25 ns before a clock edge, where the lines get the least time to track. The other two follow sleeps of 1.25 ms and 10 ms with en just after a clock edge, where the synchroniser waits a whole clock and the output settles last. A discharged wake at the late phase, run once at slow_cold while the wake was designed (before the enable buffers were in), gave 7.32 us and 0.073 mV, inside what the bench then printed for its other wakes. The worst line is vcm_hold, 0.077 mV from its level at the release at slow_cold.
+The held-line figure is each line's error once held: the wake bench reads every line 1 us after vcm_track_analog, the buffered line that opens the track switches, falls through mid-rail, and compares it with the line's level in an operating point of the held core in the amplify phase (track and short low, every boost off). The figure therefore holds the settling, the track switch's channel charge and the boost's offset together. The boost switches are NMOS, so each boost mirror keeps its ratio, and a half-size dummy switch on the cascode line takes back its track switch's charge. The worst line is ⟨HELDLINE⟩ at ⟨HELDMV⟩ mV at ⟨HELDCORNER⟩, against the project's 2 mV.
 
-The crossings of the specification's ranges (doc/crossings.md) were run before these changes and met every row on the extracted core except the stretch noise row at ss, 1.7 V, 85 C with low R and C (171.6 pA). They have not been run again since the enables were buffered and the wake shortened. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints.
+The wake bench runs three wakes in one transient. The first starts from discharged hold capacitors with en 25 ns before a clock edge, where the lines get the least time to track. The other two follow sleeps of 1.25 ms and 10 ms with en just after a clock edge, where the synchroniser waits a whole clock and the output settles last.
+
+## Start-up and power-on
+
+A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after ⟨RESTART⟩ us at the worst corner.
+
+The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. ⟨QUALIFIER⟩
+
+The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. ⟨POWERON⟩
 
 ## Drawn core
 
@@ -116,13 +117,13 @@ The cell is 32,880 um^2 (lvs figure of `signoff run signoff/visnel_tia.toml`), w
 | phase | clocks at 4 MHz | outputs |
 |---|---|---|
 | synchronise en | 2 to 3 | en_bias and vcm_track follow en at once: the reference starts, vcm and the follower's lines track with their boost branches on |
-| reset | 17 | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
+| reset | 17, then until bias_ok is high | en_amp added: the OTA drives iin to vcm through the 50 kOhm reset path, and its tail and load line (ib_hold) tracks the reference |
 | settle | 12 | vcm_track and fb_short low: every line held and every boost off, the output moves to vcm + Iamb Rf |
-| ready | | ready high, the sequencer's clock stops |
+| ready | | ready high, the sequencer's clock stops while bias_ok stays high |
 
 The reference needs no clock, so en_bias is en and rst_n through one gate, and vcm_track is that gate's output while the amplifier is not released. fb_short takes the same gate, so it closes as the bias falls when en falls. Both start the held lines' tracking at the enable edge, which leaves them 4.78 us before the release when en comes just before a clock edge. The boost branches add a matched multiple of each follower line's reference current into diodes of the same multiple and length, and the bias block switches them off with vcm_track, so they draw nothing after the release or in sleep.
 
-When en falls every enable falls at once, fb_short closes and every flip-flop is cleared, so the next wake starts from the beginning even if the clock was stopped through the sleep.
+When en falls every enable falls at once, fb_short closes and every flip-flop is cleared, so the next wake starts from the beginning even if the clock was stopped through the sleep. If en falls less than a clock after the edge that raises en_amp or ready or releases fb_short, that line pulses for less than a clock. Any line that follows a clock edge and must follow en's fall at once does this, so the sequencer testbench lists these cases as misses and fails on any other pulse shorter than a clock (signoff/pending, review_q4_short_pulses).
 
 ## Tools
 
@@ -147,15 +148,16 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make seqbench, make seqreset | the sequencer's testbench and reset test in Icarus, RTL and gate netlist | seconds |
 | make seqflow | the sequencer through the stock OpenROAD flow, in build/seqflow/work | about 2.5 minutes |
 | make gain-mismatch | the ac bench over 10 mismatch samples at each corner | about a minute |
-| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | seconds, and about 4 minutes |
+| make ac-plot, make wake-plot | the transimpedance and wake plots in doc/ | about a minute, and about 6 minutes |
 | make noise-terms | noise by block on the schematic at tt | a few seconds |
 | make fvf-noise | the follower's noise by device at tt | a few seconds |
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
 | make gmid | the gm/ID tables that the first-cut sizes come from, in build/gmid | about a minute |
 | make follower-margin | the loop bench at fs, 1.95 V, 85 C with low R and C, 10 mismatch samples | about 1.5 minutes |
-| make crossings | the short benches and the pulse bench at the seven crossing corners (doc/crossings.md), never run by CI | 1 h 46 min on 2 cores, on a shared machine |
+| make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | ⟨CROSSTIME⟩ |
+| make integrator | linearity and output range, overload and recovery, held-line droop and the sequencer's pin loads for the datasheet, never run by CI | about 2 minutes |
 
-The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps.
+The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, 340 cycles, and are the longest runs of the sign-off.
 
 ## Layout of the repository
 
@@ -164,9 +166,9 @@ The whole-circuit decks spend most of their time on the bench clock's edges, abo
 | spice/ | the blocks and the top level |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's configuration and constraints for the stock OpenROAD flow |
-| benches/ | one ngspice deck for each bench of the sign-off, and the configurations of the crossings, the follower's margin probe and the gain over mismatch; benches/blocks/ holds block characterisation decks with ideal bias, benches/model/ the noise model's block runs, and benches/seq/ the sequencer's testbenches |
-| scripts/ | gm/ID sweeps, sequencer synthesis, netlisting, testbench and flow runners, noise post-processing, plotting |
-| visnel/ | the noise integrator used by the noise bench, the noise model, its bench and its long records |
+| benches/ | one ngspice deck for each bench of the sign-off, and the configurations of the crossings, the integrator's figures, the follower's margin probe and the gain over mismatch; benches/blocks/ holds block characterisation decks with ideal bias, benches/model/ the noise model's block runs, benches/integrator/ the datasheet's decks, and benches/seq/ the sequencer's testbenches |
+| scripts/ | gm/ID sweeps, sequencer synthesis, netlisting, testbench and flow runners, pin loads, noise post-processing, plotting |
+| visnel/ | the noise integrator used by the noise bench, the noise model, its bench and its long records, and the wake and power-on command benches |
 | layout/ | the layout script of the drawn core, its Magic device units and the plot script |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest cases for the project's own measurement code, and the planted faults in tests/faults/ |
