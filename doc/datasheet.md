@@ -1,6 +1,6 @@
 # Visnel photodiode front end, datasheet
 
-Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within 7.4 us. Every enable reaches the analog core through buffers on vdda, so the sequencer's noisy supply stays 100 dB or more below the signal. The macro is analog from end to end and has no trim.
+Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within ⟨WAKE⟩ us. Every enable reaches the analog core through buffers on vdda, so the sequencer's noisy supply reaches the output at ⟨VDDD1M⟩ dB or less up to 1.2 MHz. The macro is analog from end to end and has no trim.
 
 ```
                          Rf 100k || Cf 5.9p
@@ -14,8 +14,8 @@ Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-
   +-------------------+---------------------+  levels  +---------------------+
   | beta multiplier, start-up, vcm = PTAT   |<--[vdda]--| sequencer (vddd)    |<-- en, rst_n, clk
   | I R, bias currents to OTA and FVF       |          | en_bias en_amp      |--> ready
-  +-----------------------------------------+          | fb_short vcm_track  |
-                                                       +---------------------+
+  | start-up detector                       |--[vddd]->| fb_short vcm_track  |
+  +-----------------------------------------+ bias_ok  +---------------------+
 ```
 
 The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vcm, about 0.3 V. The photocurrent flows through Rf, so tia_out = vcm + Iph Rf and rises with light. A folded PMOS flipped-voltage follower buffers tia_out onto the ADC's sampling capacitor. The beta-multiplier reference makes every bias current and vcm, and vcm and the follower's and OTA's bias lines are sampled onto hold capacitors at the end of each wake, so the reference's noise does not reach the signal while the macro measures.
@@ -29,7 +29,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | iin | analog in | photodiode cathode, anode on the substrate |
 | out | analog out | follower output to the ADC's sampling switch and 2 pF |
 | en | digital in | wake request, asynchronous to clk, active high |
-| clk | digital in | 4 MHz clock, needed only from the enable edge until ready |
+| clk | digital in | clock of 4 MHz at most, needed while en is high |
 | rst_n | digital in | asynchronous reset, active low |
 | ready | digital out | asserted a fixed count of clocks after the wake request is synchronised |
 
@@ -42,22 +42,22 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | photodiode | 10 pF with 1 GOhm or more in shunt |
 | photocurrent | up to 1 uA ambient and 2 uA LED, 3 uA full scale |
 | load on out | the ADC's sampling switch and 2 pF |
-| clock | 4 MHz, from the enable edge until ready |
+| clock | 4 MHz at most, running while en is high |
 
-The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (ss hot, ff cold, low supply with fast devices and others, doc/crossings.md) met every binding row when they were last run, before the enables were buffered onto vdda and the wake was shortened. They have not been run since.
+The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). ⟨CROSSINGS⟩
 
 ## Wake sequence
 
 | phase | clocks at 4 MHz | what happens |
 |---|---|---|
 | synchronise en | 2 to 3 | en_bias and vcm_track high at once: the reference starts, boost branches charge the vcm hold capacitor and the follower's reference lines, the follower's lines track |
-| reset | 17 | en_amp high as well: the OTA drives iin to vcm through the 50 kOhm reset path, and its bias line tracks |
+| reset | 17, then until bias_ok is high | en_amp high as well: the OTA drives iin to vcm through the 50 kOhm reset path, and its bias line tracks |
 | settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
-| ready | | ready high and the sequencer stops its own clock |
+| ready | | ready high, and the sequencer stops its own clock while bias_ok stays high |
 
-en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. fb_short takes the same gate, so when en falls it closes as the bias falls. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.98 us after the enable edge at that phase and 7.78 us when en comes just before a clock edge, so a sample taken after ready has settled. Every held line is within 0.08 mV of its tracked level at the release (wake bench, both enable phases, worst vcm_hold at slow_cold). out is not valid before ready: in the reset phase it swings as high as 1.40 V at tt (wake bench, first wake). When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the hold capacitors keep their charge. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. bias_ok, the reference's start-up detector brought to vddd, is high within about 1.1 us of en at slow_cold, long before the reset phase ends, so it does not lengthen an ordinary wake. If the reference stops in the settle phase or after ready, the sequencer returns to the start, ready falls, and the wake repeats. The output is within 3 mV of its final value ⟨WAKETT⟩ us after the enable edge at tt and ⟨WAKE⟩ us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises ⟨READYUS⟩ us after the enable edge, so a sample taken after ready has settled. 1 us after the release, every held line is within ⟨HELDMV⟩ mV of its level in the amplify phase (wake bench, both enable phases, worst ⟨HELDLINE⟩ at ⟨HELDCORNER⟩). out is not valid before ready. When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the clamps turn every held branch off. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
-The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26).
+The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, ⟨PLOTDATE⟩).
 
 ![wake at tt](wake_tt.png)
 
@@ -97,6 +97,60 @@ Every row of the specification, and the project's own rows of this version, at t
 The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, 2026-12-26, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 1.02 us at fast devices, 1.95 V and -20 C. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The enable buffers draw 0.032 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 
 The reflective-sensing gain setting of the specification is not built, so the macro has one gain.
+
+## Integration
+
+### Digital pins
+
+en, clk and rst_n are CMOS inputs of sky130_fd_sc_hd cells on vddd, and ready is the Q output of a dfrtp_1 on vddd, so every digital pin swings from vssa to vddd with the kit cells' own thresholds. None has a Schmitt trigger. The loads below are the Liberty pin capacitances of the cells that each input drives in the project's gate netlist, at tt (`make integrator`, scripts/pin_loads.py, ⟨INTDATE⟩).
+
+| pin | drives | load or drive |
+|---|---|---|
+| clk | and2_4 A, dlxtn_1 GATE_N | ⟨PINCLK⟩ fF |
+| rst_n | and2_0 B | ⟨PINRST⟩ fF |
+| en | and2_0 A, o21a_1 B1, dfrtp_1 D | ⟨PINEN⟩ fF |
+| ready | dfrtp_1 Q, drive strength 1 | ⟨PINREADY⟩ fF of load left for the integrator |
+
+### Clock and wake time
+
+The clock may run at 4 MHz or slower. The release comes 19 to 20 clocks after the enable edge, depending on where en falls in the clock cycle, and ready 31 to 32 clocks after it, so at f_clk
+
+    t_release = (19 to 20) / f_clk,   t_ready = (31 to 32) / f_clk
+
+which gives 4.78 to 4.99 us and 7.78 to 7.98 us at 4 MHz (wake bench). The held lines need the 4.78 us of tracking that 4 MHz leaves, so a faster clock is not allowed, and a slower one lengthens the wake by the formula. The clock must run while en is high. The sequencer stops its own clock in READY and starts it again if the reference stops.
+
+### en and rst_n
+
+en is asynchronous. A request must stay high for 32 clocks, until ready, for a valid output, and the output is valid until en falls. A request that ends earlier leaves no state behind, since en low clears every flip-flop at once. The sequencer testbench wakes the macro again after lows of 2 clocks. If en falls less than a clock after the edge that raises en_amp or ready or releases the feedback node, that line pulses for less than a clock before the sleep (review_q4_short_pulses in signoff/pending).
+
+rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. The power-on bench with that rule gives out within ⟨PONLATE⟩ mV of its settled value at the ready edge at every corner. ⟨PONHIGH⟩ Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
+
+A brown-out that stops the reference while en is high pulls bias_ok low, the sequencer returns to IDLE, ready falls, and the wake repeats once the reference runs. From its stopped state the reference restarts within ⟨RESTART⟩ us at the worst corner (startup bench).
+
+### Held lines
+
+Once held, each line drifts with the leakage of its switches and clamps. With the track switches open and no bench path to any held node, out drifts ⟨DROOPTT⟩ mV in 10 ms at tt, ⟨DROOPSC⟩ mV at slow_cold and ⟨DROOPFH⟩ mV at fast_hot, where the follower's cascode line leaks fastest (`make integrator`, droop deck). A wake may therefore stay awake after ready for 10 ms at every corner with less than 3 mV of drift, and the straight-line extrapolation at fast_hot gives ⟨DROOPTIME⟩ ms for 3 mV.
+
+### Supply currents
+
+| state | vdda | vddd | source |
+|---|---|---|---|
+| awake, after ready | ⟨ACTIVE⟩ uA at tt | ⟨READYVDDD⟩ nA at tt, clock stopped by the sequencer | current bench |
+| asleep, clock running | ⟨PDVDDA⟩ nA at tt | ⟨PDVDDD⟩ nA at tt | current bench |
+| one wake, enable edge to 3 us after ready | | ⟨WAKEPC⟩ pC at tt | current bench |
+
+### Output range
+
+| figure | tt | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| out at zero light (V) | ⟨OUT0TT⟩ | ⟨OUT0SC⟩ | ⟨OUT0FH⟩ | `make integrator`, linearity deck |
+| out at 3 uA (V) | ⟨OUT3TT⟩ | ⟨OUT3SC⟩ | ⟨OUT3FH⟩ | same |
+| integral nonlinearity, 0 to 3 uA, end-point line (% of span) | ⟨INLTT⟩ | ⟨INLSC⟩ | ⟨INLFH⟩ | same |
+| out at 6 uA, twice full scale (V) | ⟨OVTT⟩ | ⟨OVSC⟩ | ⟨OVFH⟩ | `make integrator`, overload deck |
+| back within 3 mV after 20 us at 6 uA (us) | ⟨RECTT⟩ | ⟨RECSC⟩ | ⟨RECFH⟩ | same |
+| out in sleep (V) | ⟨SLEEPTT⟩ | | | current bench |
+
+Nothing saturates at twice full scale. tia_out reaches about 0.9 V at 6 uA, and the summing node leaves vcm by about 12 mV only on the edges of the step. The nonlinearity at fast_hot comes from the follower, whose incremental gain falls about 1% near zero input. The bench photodiode has no junction, so overloads beyond twice full scale are not characterised. In sleep the follower is off and out is held near ground by the ADC's input.
 
 ## Stretch rows
 

@@ -45,6 +45,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **The held lines' release step grew.** With the track switch next to each held node, its channel charge at release lands on the held node itself. The output step at release went from -259 to -475 uV at tt and from -497 to -665 uV at fast_hot (model bench, extracted core). It is the same in both samples of a wake and cancels in their difference.
 - **Either change alone hides the other from the vddd row.** The old switch order on the follower's sink line with the buffers in place reads -99.8 dB at 1.2 MHz at tt, and the follower wired straight to the sequencer's lines with the new order reads -100.3 dB (psrr bench, extracted core). Only the two together reach -66.8 dB. Two independent slips are not a fault a designer makes at once, so the planted circuit fault of this work is a buffer drawn at minimum length (levels_short_input_stage), which the levels row catches at 313.7 nA at fast_hot with vddd at 1.7 V.
 
+## Power-on
+
+- **ready over a dead output after a power-on with rst_n tied high (attempt 1, tt).** With both supplies ramping in 100 us and en high, the flip-flops work from about 0.7 V of vddd, the reference runs and ydet rises near 1.0 to 1.1 V of vdda, and the sequencer, which waits in RESET for bias_ok, released the lines at 61.0 us with vdda at 1.10 V. The PMOS reference lines were still starved then (vdda - phold 1.107 V at 1.15 V of vdda against 1.200 V at 1.4 V, held-core DC sweep), and out stayed near -0.01 V, against 0.85 V after an ordinary wake (power-on bench, extracted core, before the bench judged against a later wake). With the phase flip-flops held in READY until vddd reached 0.9 V, ready rose with vddd at 50 us over the same dead output, and again after the sequencer had left READY on the low bias_ok. Cause: bias_ok says that the reference runs, not that vdda leaves its lines room, and the held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release before the supply has settled leaves out off even once the lines can reach their levels. With rst_n released 10 us after vdda crosses 1.7 V, as the datasheet requires, out was 0.41 mV from its final value at the ready edge.
+
 ## Sequencer
 
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
