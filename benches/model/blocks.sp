@@ -61,7 +61,7 @@ iheld_cas 0 xfvf.cas dc 0 ac 0
 * REFERENCE WITH VCM HELD
 vref_en ref_en 0 dc {vddd}
 vref_track ref_track 0 dc 0 ac 0
-xref vdda 0 ref_en ref_track ref_vcm_hold ref_ib_ota ref_ib_fvfp ref_ib_fvfn visnel_bias
+xref vdda 0 ref_en ref_track ref_vcm_hold ref_ib_ota ref_ib_fvfp ref_ib_fvfn ref_ok visnel_bias
 lref_vcm xref.vcm ref_vcm_hold 1e9
 vref_ota ref_ib_ota 0 dc {op_ib}
 vref_fvfp ref_ib_fvfp 0 dc {op_ibp}

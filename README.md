@@ -1,6 +1,6 @@
 # Visnel
 
-Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses, wakes within ⟨WAKE⟩ us of its enable at the worst corner and enable phase (wake bench, extracted core), and passes its sequencer's noisy supply to the output at ⟨VDDD1M⟩ dB or less up to 1.2 MHz (psrr bench, extracted core).
+Visnel is a duty-cycled photodiode transimpedance front end on SKY130 for a wearable pulse-oximetry and heart-rate chip. It converts the current of a 10 pF photodiode into a voltage on a 2 pF ADC sampling capacitor with 100 kOhm of transimpedance and 148.5 pA rms of input noise from 100 Hz to 100 kHz (noise bench at tt, extracted core). It powers down between LED pulses, wakes within 7.34 us of its enable at the worst corner and enable phase (wake bench, extracted core), and passes its sequencer's noisy supply to the output at -99.8 dB or less up to 1.2 MHz (psrr bench, extracted core).
 
 ```
                          Rf 100k || Cf 5.9p
@@ -31,62 +31,33 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer, joined by bias_ok besides the four enables) |
 
-The whole macro draws 119.6 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
+The whole macro draws 119.8 uA from vdda at tt once settled (current bench, extracted core), against the plan's 110 uA. The 15 uA above the first cut go to the OTA's tail, raised from 35 to 50 uA for its white noise.
 
 ## Results
 
-The tt, slow_cold and fast_hot columns are the extracted core (visnel_tia from its layout, the enable buffers, the bias block, the follower and the sequencer's cells from their schematics), as printed by `signoff run signoff/visnel.toml` on 2026-12-26 (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
+The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/visnel.toml` in the clean-clone CI run of ⟨CIDATE⟩ (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
 
-| row | bench | limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|---|
-| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.7 | 88.5 |
-| -3 dB bandwidth (kHz) | ac | at least 100 | 270.5 | 219.6 | 341.6 |
-| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 |
-| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 |
-| vdda to output at 1 kHz (dB) | psrr | at most -40 | -58.1 | -56.8 | -58.7 |
-| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.7 | | |
-| vdda to output at 1 MHz (dB) | psrr | at most -20 | -60.4 | -55.9 | -56.4 |
-| vddd to output at 1 kHz (dB) | psrr | project, at most -80 | -210.6 | -212.9 | -212.0 |
-| vddd to output at 1.2 MHz (dB) | psrr | project, at most -80 | -99.8 | -105.0 | -102.4 |
-| wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
-| held line at the release from its tracked level, worst line and wake (mV) | wake | project, at most 2 | 0.007 | 0.077 | 0.002 |
-| active current (uA) | current | at most 150 at tt | 119.6 | | |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 28.0 | 25.2 | 39.0 |
-| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
-| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.3 | |
-| transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |
-| follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 |
-| reference start-up from the enable edge (us) | startup | at most 10 | 1.11 | 1.32 | 0.93 |
-| enable buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.022 | 0.021 | 0.045 |
-| model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
-| sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
-| sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
-| sequencer flow violations (routing, DRC, antenna) | seqflow | 0 | 0 | | |
-| sequencer slack at the slow and fast corners, 5% derate (ns) | seqflow | at least 0 | 0.61 slow, 0.15 fast | | |
+signoff/visnel.toml is a configuration of kind models, and signoff marks every row of such a configuration "met on the schematic" whatever its blocks are. In it visnel_tia has a layout key, so every bench that instantiates the analog core simulates visnel_tia as Magic extracts it from build/layout/visnel_tia.gds, with the bias block, the follower, the enable buffers and the sequencer's cells from their schematics. The startup bench (the bias block alone) and the levels bench (the enable buffers alone) do not contain visnel_tia, and the sequencer's rows come from Icarus and the OpenROAD flow, so those rows are schematic or logic figures.
 
-The other project rows are met at every corner on the extracted core in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.02 us at fast_hot devices with 1.95 V and -20 C, and 0.032 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The run ends SIGNOFF PASS, and its four planted faults are each caught. CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-26) gave the same verdicts and figures for both configurations in 349 s on 8 cores, with 134 pytest cases passed. signoff/visnel_tia.toml ends SIGNOFF PASS on the same day with its layout fault caught.
-
-The start-up from a slow supply ramp (0 to vdd in 100 us and in 1 ms) counts from vdda crossing 1.7 V. The reference is within 5% before that crossing at every corner, by 3.6 us at the least, so start_us prints 0 there and lead_us prints the lead. The reference now starts about 0.2 us later from the enable edge than before, because the follower's boost branches add gate capacitance to its two lines.
-
-Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The datasheet for an SoC integrator is doc/datasheet.md.
+⟨RESULTSTABLE⟩
 
 ## Quiet enables
 
-vddd is the noisy rail, and the sequencer's lines swing to it. Two choices keep it off the held lines. In every held line the switch on the block's enable sits on the reference side, and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no gate in the analog core is driven from vddd. The buffers use l = 1 devices throughout, because a minimum-length input stage on vdda leaks when its input sits at a lower vddd. The gain from vddd to out is ⟨VDDD1K⟩ dB or less at 1 kHz and ⟨VDDD1M⟩ dB or less at 1.2 MHz at the three corners (psrr bench, sign-off run of the table).
+vddd is the noisy rail, and the sequencer's lines swing to it. Two choices keep it off the held lines. In every held line the switch on the block's enable sits on the reference side, and the track switch, which is off while the amplifier measures, sits next to the held node. Every sequencer line that reaches an analog gate is buffered onto vdda inside visnel_core (spice/visnel_levels.spice), so no gate in the analog core is driven from vddd. The buffers use l = 1 devices throughout, because a minimum-length input stage on vdda leaks when its input sits at a lower vddd. The gain from vddd to out is -210.6 dB or less at 1 kHz and -99.8 dB or less at 1.2 MHz at the three corners (psrr bench, sign-off run of the table).
 
 Each choice alone keeps vddd near -100 dB at 1.2 MHz, because the other still blocks the path, so the planted circuit fault of the enables is a buffer whose input stage is drawn at minimum length (tests/faults/levels_short_input_stage.patch), which the levels row catches.
 
 ## Held lines and the wake
 
-vcm, the OTA's bias line and the follower's sink, load and cascode lines are clamped to the rails in sleep and tracked again at each wake. The bias enable and vcm_track follow en through one gate, without the synchroniser, so the lines track from the enable edge. The follower's two reference lines get boost branches of 10 and 5 uA from the bias block into matched diodes of the same length while they track, and the reset and settle phases are 17 and 12 clocks. The release comes 4.78 to 4.99 us after the enable edge, and the output is within 3 mV of its final value ⟨WAKE⟩ us after it at slow_cold, the worst corner.
+vcm, the OTA's bias line and the follower's sink, load and cascode lines are clamped to the rails in sleep and tracked again at each wake. The bias enable and vcm_track follow en through one gate, without the synchroniser, so the lines track from the enable edge. The follower's two reference lines get boost branches of 10 and 5 uA from the bias block into matched diodes of the same length while they track, and the reset and settle phases are 17 and 12 clocks. The release comes 4.78 to 4.99 us after the enable edge, and the output is within 3 mV of its final value 7.34 us after it at slow_cold, the worst corner.
 
-The held-line figure is each line's error once held: the wake bench reads every line 1 us after vcm_track_analog, the buffered line that opens the track switches, falls through mid-rail, and compares it with the line's level in an operating point of the held core in the amplify phase (track and short low, every boost off). The figure therefore holds the settling, the track switch's channel charge and the boost's offset together. The boost switches are NMOS, so each boost mirror keeps its ratio, and a half-size dummy switch on the cascode line takes back its track switch's charge. The worst line is ⟨HELDLINE⟩ at ⟨HELDMV⟩ mV at ⟨HELDCORNER⟩, against the project's 2 mV.
+The held-line figure is each line's error once held: the wake bench reads every line 1 us after vcm_track_analog, the buffered line that opens the track switches, falls through mid-rail, and compares it with the line's level in an operating point of the held core in the amplify phase (track and short low, every boost off). The figure therefore holds the settling, the track switch's channel charge and the boost's offset together. The boost switches are NMOS, so each boost mirror keeps its ratio, and a half-size dummy switch on the cascode line takes back its track switch's charge. The worst line is vcm_hold at 1.01 mV at fast_hot, against the project's 2 mV.
 
 The wake bench runs three wakes in one transient. The first starts from discharged hold capacitors with en 25 ns before a clock edge, where the lines get the least time to track. The other two follow sleeps of 1.25 ms and 10 ms with en just after a clock edge, where the synchroniser waits a whole clock and the output settles last.
 
 ## Start-up and power-on
 
-A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after ⟨RESTART⟩ us at the worst corner.
+A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.17 us at the worst corner.
 
 The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. ⟨QUALIFIER⟩
 

@@ -1,6 +1,6 @@
 # Visnel photodiode front end, datasheet
 
-Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within ⟨WAKE⟩ us. Every enable reaches the analog core through buffers on vdda, so the sequencer's noisy supply reaches the output at ⟨VDDD1M⟩ dB or less up to 1.2 MHz. The macro is analog from end to end and has no trim.
+Visnel is a duty-cycled transimpedance front end for a pulse-oximetry and heart-rate photodiode of 10 pF, on SKY130 with 1.8 V devices. It converts the photocurrent into a voltage on the ADC's 2 pF sampling capacitor with 100 kOhm of transimpedance, and adds 148.5 pA rms of input noise from 100 Hz to 100 kHz at typical. Between LED pulses it is powered down to tens of nA, and its own sequencer wakes it from a single enable within 7.34 us. Every enable reaches the analog core through buffers on vdda, so the sequencer's noisy supply reaches the output at -99.8 dB or less up to 1.2 MHz. The macro is analog from end to end and has no trim.
 
 ```
                          Rf 100k || Cf 5.9p
@@ -44,7 +44,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | load on out | the ADC's sampling switch and 2 pF |
 | clock | 4 MHz at most, running while en is high |
 
-The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). ⟨CROSSINGS⟩
+The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (doc/crossings.md, 18 of the 23 corners of benches/crossings.toml run on 2026-12-26) meet every binding row. The stretch noise row is missed at four hot crossings with slow NMOS devices and low passives, by up to 1.6 pA.
 
 ## Wake sequence
 
@@ -55,9 +55,9 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 | settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
 | ready | | ready high, and the sequencer stops its own clock while bias_ok stays high |
 
-en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. bias_ok, the reference's start-up detector brought to vddd, is high within about 1.1 us of en at slow_cold, long before the reset phase ends, so it does not lengthen an ordinary wake. If the reference stops in the settle phase or after ready, the sequencer returns to the start, ready falls, and the wake repeats. The output is within 3 mV of its final value ⟨WAKETT⟩ us after the enable edge at tt and ⟨WAKE⟩ us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises ⟨READYUS⟩ us after the enable edge, so a sample taken after ready has settled. 1 us after the release, every held line is within ⟨HELDMV⟩ mV of its level in the amplify phase (wake bench, both enable phases, worst ⟨HELDLINE⟩ at ⟨HELDCORNER⟩). out is not valid before ready. When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the clamps turn every held branch off. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. bias_ok, the reference's start-up detector brought to vddd, is high within about 1.1 us of en at slow_cold, long before the reset phase ends, so it does not lengthen an ordinary wake. If the reference stops in the settle phase or after ready, the sequencer returns to the start, ready falls, and the wake repeats. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.78 to 7.98 us after the enable edge, so a sample taken after ready has settled. 1 us after the release, every held line is within 1.01 mV of its level in the amplify phase (wake bench, both enable phases, worst vcm_hold at fast_hot). out is not valid before ready. When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the clamps turn every held branch off. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
-The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, ⟨PLOTDATE⟩).
+The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26, drawn by scripts/plot_wake.py from the tt run of the clean-clone sign-off).
 
 ![wake at tt](wake_tt.png)
 
@@ -102,14 +102,14 @@ The reflective-sensing gain setting of the specification is not built, so the ma
 
 ### Digital pins
 
-en, clk and rst_n are CMOS inputs of sky130_fd_sc_hd cells on vddd, and ready is the Q output of a dfrtp_1 on vddd, so every digital pin swings from vssa to vddd with the kit cells' own thresholds. None has a Schmitt trigger. The loads below are the Liberty pin capacitances of the cells that each input drives in the project's gate netlist, at tt (`make integrator`, scripts/pin_loads.py, ⟨INTDATE⟩).
+en, clk and rst_n are CMOS inputs of sky130_fd_sc_hd cells on vddd, and ready is the Q output of a dfrtp_1 on vddd, so every digital pin swings from vssa to vddd with the kit cells' own thresholds. None has a Schmitt trigger. The loads below are the Liberty pin capacitances of the cells that each input drives in the project's gate netlist, at tt (`make integrator`, scripts/pin_loads.py, 2026-12-26).
 
 | pin | drives | load or drive |
 |---|---|---|
-| clk | and2_4 A, dlxtn_1 GATE_N | ⟨PINCLK⟩ fF |
-| rst_n | and2_0 B | ⟨PINRST⟩ fF |
-| en | and2_0 A, o21a_1 B1, dfrtp_1 D | ⟨PINEN⟩ fF |
-| ready | dfrtp_1 Q, drive strength 1 | ⟨PINREADY⟩ fF of load left for the integrator |
+| clk | and2_4 A, dlxtn_1 GATE_N | 4.07 fF |
+| rst_n | and2_0 B | 1.64 fF |
+| en | and2_0 A, o21a_1 B1, dfrtp_1 D | 5.95 fF |
+| ready | dfrtp_1 Q, drive strength 1 | 157 (174.9 fF of max_capacitance, 17.6 fF used inside the sequencer) fF of load left for the integrator |
 
 ### Clock and wake time
 
@@ -125,32 +125,32 @@ en is asynchronous. A request must stay high for 32 clocks, until ready, for a v
 
 rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. The power-on bench with that rule gives out within ⟨PONLATE⟩ mV of its settled value at the ready edge at every corner. ⟨PONHIGH⟩ Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
 
-A brown-out that stops the reference while en is high pulls bias_ok low, the sequencer returns to IDLE, ready falls, and the wake repeats once the reference runs. From its stopped state the reference restarts within ⟨RESTART⟩ us at the worst corner (startup bench).
+A brown-out that stops the reference while en is high pulls bias_ok low, the sequencer returns to IDLE, ready falls, and the wake repeats once the reference runs. From its stopped state the reference restarts within 5.17 us at the worst corner (startup bench).
 
 ### Held lines
 
-Once held, each line drifts with the leakage of its switches and clamps. With the track switches open and no bench path to any held node, out drifts ⟨DROOPTT⟩ mV in 10 ms at tt, ⟨DROOPSC⟩ mV at slow_cold and ⟨DROOPFH⟩ mV at fast_hot, where the follower's cascode line leaks fastest (`make integrator`, droop deck). A wake may therefore stay awake after ready for 10 ms at every corner with less than 3 mV of drift, and the straight-line extrapolation at fast_hot gives ⟨DROOPTIME⟩ ms for 3 mV.
+Once held, each line drifts with the leakage of its switches and clamps. With the track switches open and no bench path to any held node, out drifts 0.025 mV in 10 ms at tt, 0.002 mV at slow_cold and 2.07 mV at fast_hot, where the follower's cascode line leaks fastest (`make integrator` of 2026-12-26, droop deck, where the cascode line drifts 21.6 mV in 10 ms at fast_hot). A wake may therefore stay awake after ready for 10 ms at every corner with less than 3 mV of drift, and the straight-line extrapolation at fast_hot gives 14.5 ms for 3 mV.
 
 ### Supply currents
 
 | state | vdda | vddd | source |
 |---|---|---|---|
-| awake, after ready | ⟨ACTIVE⟩ uA at tt | ⟨READYVDDD⟩ nA at tt, clock stopped by the sequencer | current bench |
-| asleep, clock running | ⟨PDVDDA⟩ nA at tt | ⟨PDVDDD⟩ nA at tt | current bench |
-| one wake, enable edge to 3 us after ready | | ⟨WAKEPC⟩ pC at tt | current bench |
+| awake, after ready | 119.8 uA at tt | 0.81 nA at tt, 6.8 nA at fast_hot, clock stopped by the sequencer | current bench |
+| asleep, clock running | 1.9 nA at tt, 3.4 nA at fast_hot | 27.6 nA at tt, 39.6 nA at fast_hot | current bench |
+| one wake, enable edge to 3 us after ready | | 8.1 pC at tt, 9.8 pC at fast_hot | current bench |
 
 ### Output range
 
 | figure | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| out at zero light (V) | ⟨OUT0TT⟩ | ⟨OUT0SC⟩ | ⟨OUT0FH⟩ | `make integrator`, linearity deck |
-| out at 3 uA (V) | ⟨OUT3TT⟩ | ⟨OUT3SC⟩ | ⟨OUT3FH⟩ | same |
-| integral nonlinearity, 0 to 3 uA, end-point line (% of span) | ⟨INLTT⟩ | ⟨INLSC⟩ | ⟨INLFH⟩ | same |
-| out at 6 uA, twice full scale (V) | ⟨OVTT⟩ | ⟨OVSC⟩ | ⟨OVFH⟩ | `make integrator`, overload deck |
-| back within 3 mV after 20 us at 6 uA (us) | ⟨RECTT⟩ | ⟨RECSC⟩ | ⟨RECFH⟩ | same |
-| out in sleep (V) | ⟨SLEEPTT⟩ | | | current bench |
+| out at zero light (V) | 0.753 | 0.874 | 0.634 | `make integrator` of 2026-12-26, linearity deck |
+| out at 3 uA (V) | 1.051 | 1.200 | 0.899 | same |
+| integral nonlinearity, 0 to 3 uA, end-point line (% of span) | 0.012 | 0.006 | 0.134 | same |
+| out at 6 uA, twice full scale (V) | 1.348 | 1.527 | 1.166 | `make integrator`, overload deck |
+| back within 3 mV after 20 us at 6 uA (us) | 3.09 | 3.86 | 2.41 | same |
+| out in sleep, 10 to 30 us after en falls (V) | 0.38 | 0.66 | 0.03 | current bench |
 
-Nothing saturates at twice full scale. tia_out reaches about 0.9 V at 6 uA, and the summing node leaves vcm by about 12 mV only on the edges of the step. The nonlinearity at fast_hot comes from the follower, whose incremental gain falls about 1% near zero input. The bench photodiode has no junction, so overloads beyond twice full scale are not characterised. In sleep the follower is off and out is held near ground by the ADC's input.
+Nothing saturates at twice full scale. tia_out reaches about 0.9 V at 6 uA, and the summing node leaves vcm by about 12 mV only on the edges of the step. The nonlinearity at fast_hot comes from the follower, whose incremental gain falls about 1% near zero input. The bench photodiode has no junction, so overloads beyond twice full scale are not characterised. In sleep the follower is off and out floats on the ADC's input, decaying from its last level: 10 to 30 us after en falls it averages 0.38 V at tt, 0.66 V at slow_cold and 0.03 V at fast_hot (current bench).
 
 ## Stretch rows
 
