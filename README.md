@@ -35,7 +35,7 @@ The whole macro draws 119.8 uA from vdda at tt once settled (current bench, extr
 
 ## Results
 
-The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/visnel.toml` in the clean-clone CI run of ⟨CIDATE⟩ (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
+The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/visnel.toml` in the clean-clone CI run of 2026-12-26 (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
 
 signoff/visnel.toml is a configuration of kind models, and signoff marks every row of such a configuration "met on the schematic" whatever its blocks are. In it visnel_tia has a layout key, so every bench that instantiates the analog core simulates visnel_tia as Magic extracts it from build/layout/visnel_tia.gds, with the bias block, the follower, the enable buffers and the sequencer's cells from their schematics. The startup bench (the bias block alone) and the levels bench (the enable buffers alone) do not contain visnel_tia, and the sequencer's rows come from Icarus and the OpenROAD flow, so those rows are schematic or logic figures.
 
@@ -125,7 +125,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
 | make gmid | the gm/ID tables that the first-cut sizes come from, in build/gmid | about a minute |
 | make follower-margin | the loop bench at fs, 1.95 V, 85 C with low R and C, 10 mismatch samples | about 1.5 minutes |
-| make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | ⟨CROSSTIME⟩ |
+| make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | 72 minutes for 18 corners on 4 cores, beside other runs (2026-12-26) |
 | make integrator | linearity and output range, overload and recovery, held-line droop and the sequencer's pin loads for the datasheet, never run by CI | about 2 minutes |
 
 The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, 340 cycles, and are the longest runs of the sign-off.
