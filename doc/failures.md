@@ -49,6 +49,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **ready over a dead output after a power-on with rst_n tied high (attempt 1, tt).** With both supplies ramping in 100 us and en high, the flip-flops work from about 0.7 V of vddd, the reference runs and ydet rises near 1.0 to 1.1 V of vdda, and the sequencer, which waits in RESET for bias_ok, released the lines at 61.0 us with vdda at 1.10 V. The PMOS reference lines were still starved then (vdda - phold 1.107 V at 1.15 V of vdda against 1.200 V at 1.4 V, held-core DC sweep), and out stayed near -0.01 V, against 0.85 V after an ordinary wake (power-on bench, extracted core, before the bench judged against a later wake). With the phase flip-flops held in READY until vddd reached 0.9 V, ready rose with vddd at 50 us over the same dead output, and again after the sequencer had left READY on the low bias_ok. Cause: bias_ok says that the reference runs, not that vdda leaves its lines room, and the held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release before the supply has settled leaves out off even once the lines can reach their levels. With rst_n released 10 us after vdda crosses 1.7 V, as the datasheet requires, out was 0.41 mV from its final value at the ready edge.
 
+- **A supply qualifier on bias_ok (attempt 2, not adopted).** bias_ok was held low until a replica of the follower's PMOS diode line, at about twelve times its current density, had its current source out of triode, which needs about 1.5 V of vdda at every corner. An ordinary wake at slow_cold was unchanged (7.34 us, held lines within 0.85 mV, wake bench on a copy). Its power-on run at tt with rst_n tied high had not finished after 90 minutes on a loaded machine and was stopped, so it gave no figure. With the held levels following vdda by about 24 mV/V, a release at 1.5 V would still leave out about 7 mV off at tt once vdda reaches 1.8 V, so the qualifier alone could not meet the 3 mV rows.
+
 ## Sequencer
 
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
