@@ -167,11 +167,11 @@ No trim exists, so every error below stands as the macro is built.
 |---|---|---|
 | transimpedance over corners | 88.5 to 108.8 kOhm, 99.1 at tt | extracted, ac bench |
 | transimpedance over mismatch | sigma 0.20 kOhm at tt, 0.22 at slow_cold, 0.24 at fast_hot; 88.2 to 109.0 kOhm over 10 samples at each corner | extracted, `make gain-mismatch` |
-| output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.722 V at fast_hot | extracted, model bench's operating point |
-| vcm | 0.301 V at tt, 0.258 V at slow_cold, 0.355 V at fast_hot | extracted, model bench's operating point |
-| output step at release, the same every wake | -461 uV at tt, -350 uV at slow_cold, -627 uV at fast_hot | extracted, model bench's release run |
+| output at 1 uA ambient | 0.852 V at tt, 0.983 V at slow_cold, 0.721 V at fast_hot | extracted, pulse bench's ambient sample |
+| vcm, as tia_out at zero light | 0.300 V at tt, 0.258 V at slow_cold, 0.354 V at fast_hot | extracted, linearity deck of `make integrator`, 2026-12-26 |
+| output step at release, the same every wake | -497 uV at tt, -348 uV at slow_cold, -638 uV at fast_hot | extracted, model bench's release run |
 | reset switch's injection at release, settled by the samples | 77 uV at tt, 44 uV at slow_cold, 105 uV at fast_hot, decaying with 0.46 to 0.72 us | extracted, model bench's release run |
-| output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model |
+| output offset per wake, hold capacitors' kT/C | 18.5 uV rms at tt, 17.3 at slow_cold, 20.0 at fast_hot | model bench |
 
 The transimpedance tracks the res_high_po sheet resistance, so the gain over corners is that of Rf. The output level at zero light follows vcm, which is PTAT, plus the follower's Vsg. The release step and the sampled offset are the same in the ambient and LED samples of one wake and cancel in their difference.
 
@@ -181,7 +181,7 @@ Rf's 4kT/R carries 75% of the noise power at tt. The model splits the rest betwe
 
 ![noise by term at tt](noise_terms_tt.png)
 
-Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 62.8 dB on average at tt and 60.1 dB at fast_hot, and all but 0.1% of pulses beat 52.5 dB at tt and 50.0 dB at fast_hot (`make record`, 2026-12-26). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, passes each through the supply's gain to out and the sampling network, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The OTA's channel noise, the follower and the sampling capacitor's kT/C take the largest shares. vdda reaches the sample at -55.5 dB or less, and vddd at -99.8 dB or less, up to 1.2 MHz, because every enable is buffered onto vdda and the switch on each held node is the track switch, which is off while the macro measures. Before the enables were buffered, vddd ripple at 1.2 MHz took 28 to 46% of the error power and the mean SNR was 61.0 dB at tt and 58.6 dB at fast_hot.
+Over 10,000 pulses a corner, drawn from the noise model with 1 uA of ambient light and a 2 uA LED pulse sampled as the pulse bench samples it, the per-pulse SNR is 62.8 dB on average at tt, 66.7 dB at slow_cold and 60.1 dB at fast_hot, and all but 0.1% of pulses beat 52.5, 56.2 and 49.9 dB (visnel.record, as `make record` runs it, on the model parameters of the clean-clone sign-off run of 2026-12-26). The record assumes 10 mV peak of ripple on vdda and 100 mV on vddd, each at 217 Hz and 1.2 MHz, passes each through the supply's gain to out and the sampling network, and counts the photocurrent's shot noise and the 2 pF capacitor's kT/C. The OTA's channel noise, the follower and the sampling capacitor's kT/C take the largest shares. vdda reaches the sample at -55.8 dB or less, and vddd at -99.8 dB or less, up to 1.2 MHz, because every enable is buffered onto vdda and the switch on each held node is the track switch, which is off while the macro measures.
 
 ![per-pulse SNR](snr.png)
 
