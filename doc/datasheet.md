@@ -94,7 +94,7 @@ Every row of the specification, and the project's own rows of this version, at t
 | sequencer slack, slow corner, 5% derate | at least 0 ns | 0.61 | | stock OpenROAD flow on sky130hd |
 | sequencer slack, fast corner, 5% derate | at least 0 ns | 0.15 | | stock OpenROAD flow on sky130hd |
 
-The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml`, 2026-12-26, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's, and the reference starts in 1.02 us at fast devices, 1.95 V and -20 C. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The enable buffers draw 0.032 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
+The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml` in the same CI run, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's. The reference starts in 1.15 us at fast devices, 1.95 V and -20 C, and from its stopped state it restarts in 2.29 us there. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The five enable and bias_ok buffers draw 0.045 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 
 The reflective-sensing gain setting of the specification is not built, so the macro has one gain.
 
@@ -156,7 +156,7 @@ Nothing saturates at twice full scale. tia_out reaches about 0.9 V at 6 uA, and 
 
 | row | stretch | worst, corner | status |
 |---|---|---|---|
-| input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at the crossing of ss, 1.7 V, 85 C with low R and C (171.6 pA) |
+| input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at four hot crossings with slow NMOS devices and low R and C, by up to 1.6 pA (doc/crossings.md) |
 | wake | at most 10 us | 7.34, slow_cold | met, by 2.66 us |
 
 ## Untrimmed errors

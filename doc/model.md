@@ -62,22 +62,21 @@ The model sits 0.05 dB under the transistors at every corner. The difference is 
 - The per-wake offset is the release step plus the kT/C of each hold capacitor times its gain to out. It is the same in both samples of a wake, so it cancels in the difference.
 - The reset switch's injection is the same in every wake but settles from the release edge with the loop's measured time constant, so each sample carries what is left of it at its own time. The record takes the release 4.98 us after the enable edge at 5.02 us, as the sequencer's counts give it in the pulse bench, which puts the samples 24 us and 46 us after the release. RELEASE_DELAY in visnel/record.py holds this value, and `--release-delay-us` overrides it for a run. Less than 1e-18 V of the injection is left at the ambient sample at any corner.
 
-The table gives the record before and after the enables were buffered onto vdda and the wake was shortened. Before is the run of `make record` of 2026-12-25 on the earlier circuit and model, with ripple passed straight to the sample and no reset injection. After is the run of `make record` of 2026-12-26 on the circuit of the sign-off run of that day. Both are on the extracted core, 10,000 pulses a corner, seed 1. The model's change alone, run on the earlier circuit, moved the mean SNR at slow_cold from 63.7 to 65.5 dB and left tt and fast_hot within 0.02 dB, because the weak ADC switch at slow_cold passes only part of a 1.2 MHz ripple.
+The table gives the record of the circuit as built: visnel.record, as `make record` runs it, on the model parameters that the model bench of the clean-clone sign-off run of 2026-12-26 wrote at each corner, extracted core, 10,000 pulses a corner, seed 1.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | LED step at out (mV) | 198.3 | 217.5 | 177.0 |
-| per-pulse SNR, mean, before and after (dB) | 61.0, 62.8 | 63.7, 66.7 | 58.6, 60.1 |
-| per-pulse SNR beaten by all but 0.1% of pulses, before and after (dB) | 51.3, 52.5 | 54.5, 56.2 | 48.7, 50.0 |
-| largest errors before, share of the error power | vddd ripple at 1.2 MHz 33%, OTA thermal 20%, ADC kT/C 13%, follower 12%, shot noise 16% | vddd ripple 46%, ADC kT/C 17%, shot noise 21% | vddd ripple 28%, OTA thermal 25%, follower 18%, ADC kT/C 11% |
-| largest errors after, share of the error power | OTA thermal 31%, ADC kT/C 20%, follower 18%, shot noise 24%, vddd ripple 0.01% | ADC kT/C 34%, shot noise 41%, OTA thermal 11%, vddd ripple under 0.01% | OTA thermal 35%, follower 25%, ADC kT/C 16%, shot noise 17%, vddd ripple under 0.01% |
-| gain vdda to the sample at 217 Hz and 1.2 MHz, after (dB) | -58.1, -58.7 | -56.8, -58.5 | -58.7, -55.5 |
-| gain vddd to the sample at 217 Hz and 1.2 MHz, before (to out) and after (dB) | -65.1 and -62.4, -224.1 and -99.8 | -64.5 and -62.9, -226.4 and -109.5 | -65.7 and -61.7, -225.5 and -102.4 |
-| output step at release, after (uV) | -461 | -350 | -627 |
-| reset injection at release and loop time constant, after | 77 uV, 0.59 us | 44 uV, 0.72 us | 105 uV, 0.46 us |
+| per-pulse SNR, mean (dB) | 62.8 | 66.7 | 60.1 |
+| per-pulse SNR beaten by all but 0.1% of pulses (dB) | 52.5 | 56.2 | 49.9 |
+| largest errors, share of the error power | OTA thermal 31%, ADC kT/C 20%, follower 18%, shot noise 24%, vddd ripple 0.01% | ADC kT/C 34%, shot noise 41%, OTA thermal 11%, vddd ripple under 0.01% | OTA thermal 35%, follower 25%, ADC kT/C 16%, shot noise 17%, vddd ripple under 0.01% |
+| gain vdda to the sample at 217 Hz and 1.2 MHz (dB) | -57.7, -59.0 | -56.4, -58.5 | -58.3, -55.8 |
+| gain vddd to the sample at 217 Hz and 1.2 MHz (dB) | -224.1, -99.8 | -226.4, -109.5 | -225.5, -102.4 |
+| output step at release (uV) | -497 | -348 | -638 |
+| reset injection at release and loop time constant | 77 uV, 0.59 us | 44 uV, 0.72 us | 105 uV, 0.46 us |
 | output offset per wake from the hold capacitors' kT/C, rms (uV) | 18.5 | 17.3 | 20.0 |
 
-The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The enables reach the analog gates through buffers on vdda, and the switch next to each held node is the track switch, which is off while the macro measures, so 100 mV of vddd ripple at 1.2 MHz adds about 1 uV at out. The release step grew from -259 to -461 uV at tt, because the track switch's channel charge now lands on the held node itself. It is the same in both samples of a wake and cancels in their difference.
+The worst corner is fast_hot. Most of the sampled noise lies above the 100 kHz band of the noise row, because the loop's noise gain rises to about 2.6 at 1 MHz and the sampling switch passes up to several MHz. The enables reach the analog gates through buffers on vdda, and the switch next to each held node is the track switch, which is off while the macro measures, so 100 mV of vddd ripple at 1.2 MHz adds about 1 uV at out. The release step comes mostly from the track switches' channel charge on the held nodes. It is the same in both samples of a wake and cancels in their difference.
 
 ![per-pulse SNR](snr.png)
 
