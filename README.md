@@ -39,7 +39,40 @@ The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/vi
 
 signoff/visnel.toml is a configuration of kind models, and signoff marks every row of such a configuration "met on the schematic" whatever its blocks are. In it visnel_tia has a layout key, so every bench that instantiates the analog core simulates visnel_tia as Magic extracts it from build/layout/visnel_tia.gds, with the bias block, the follower, the enable buffers and the sequencer's cells from their schematics. The startup bench (the bias block alone) and the levels bench (the enable buffers alone) do not contain visnel_tia, and the sequencer's rows come from Icarus and the OpenROAD flow, so those rows are schematic or logic figures.
 
-⟨RESULTSTABLE⟩
+| row | bench | limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| transimpedance at 1 kHz (kOhm) | ac | 75 to 125 | 99.1 | 108.7 | 88.5 |
+| -3 dB bandwidth (kHz) | ac | at least 100 | 270.5 | 219.6 | 341.6 |
+| peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 |
+| input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 |
+| vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.4 | -58.3 |
+| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.5 | | |
+| vdda to output at 1 MHz (dB) | psrr | at most -20 | -60.9 | -55.9 | -56.7 |
+| vddd to output at 1 kHz (dB) | psrr | project, at most -80 | -210.6 | -212.9 | -212.0 |
+| vddd to output at 1.2 MHz (dB) | psrr | project, at most -80 | -99.8 | -105.0 | -102.4 |
+| wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
+| held line 1 us after the release, against its level in the amplify phase, worst line and wake (mV) | wake | project, at most 2 | 0.865 | 0.846 | 1.012 |
+| active current (uA) | current | at most 150 at tt | 119.8 | | |
+| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.9 |
+| LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
+| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 109.7 | |
+| transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |
+| follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.25 | 1.56 | 1.06 |
+| reference restart from its stopped state (us) | startup | project, at most 10 | 3.97 | 5.17 | 3.02 |
+| enable and bias_ok buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.027 | 0.026 | 0.052 |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late | project, at most 3 | ⟨PL_TT⟩ | ⟨PL_SC⟩ | ⟨PL_FH⟩ |
+| power-on, rst_n tied high, out at ready (mV) | poweron_high | project, at most 3 | ⟨PH_TT⟩ | ⟨PH_SC⟩ | ⟨PH_FH⟩ |
+| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready | project, at most 3 | ⟨PR_TT⟩ | ⟨PR_SC⟩ | ⟨PR_FH⟩ |
+| model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
+| sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
+| sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
+| sequencer flow violations (routing, DRC, antenna, electrical, timing endpoints) | seqflow | 0 | 0 | | |
+| sequencer slack at the slow and fast corners, 5% derate, worse of setup and hold (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast (hold; setup 7.91 and 9.25) | | |
+
+The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.15 us and a restart of 2.29 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 35 short pulses as misses (19 on the RTL, 16 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge. ⟨VERDICT⟩
+
+Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, 18 of 23 corners run on 2026-12-26) meet every binding row, and the stretch noise row is missed at four hot crossings with slow NMOS devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
 
 ## Quiet enables
 

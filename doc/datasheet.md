@@ -63,7 +63,7 @@ The plot is the first wake of the wake bench at tt on the extracted core, whose 
 
 ## Results
 
-Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it (run of 2026-12-26, SIGNOFF PASS). Model means the noise model's bench in the same run.
+Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it in the clean-clone CI run of 2026-12-26. Model means the noise model's bench in the same run.
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -71,28 +71,31 @@ Every row of the specification, and the project's own rows of this version, at t
 | -3 dB bandwidth | at least 100 kHz | 270.5 | 219.6, slow_cold | extracted, ac bench |
 | peaking | at most 1 dB | 0.0 | 0.0 | extracted, ac bench |
 | input noise, 100 Hz to 100 kHz | at most 250 pA | 148.5 | 169.1, fast_hot | extracted, .noise |
-| vdda to out at 1 kHz | at most -40 dB | -58.1 | -56.8, slow_cold | extracted, psrr bench |
-| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.7 worst | | extracted, psrr bench |
-| vdda to out at 1 MHz | at most -20 dB | -60.4 | -55.9, slow_cold | extracted, psrr bench |
+| vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.4, slow_cold | extracted, psrr bench |
+| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.5 worst | | extracted, psrr bench |
+| vdda to out at 1 MHz | at most -20 dB | -60.9 | -55.9, slow_cold | extracted, psrr bench |
 | vddd to out at 1 kHz (project) | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
 | vddd to out at 1.2 MHz (project) | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
 | wake to within 3 mV, worst enable phase | at most 20 us, project 8 us | 6.84 | 7.34, slow_cold | extracted, wake bench, whole circuit |
-| held line at the release (project) | at most 2 mV | 0.007 | 0.077, slow_cold | extracted, wake bench, whole circuit |
-| active current from vdda | at most 150 uA at tt | 119.6 | | extracted, current bench |
-| power-down current, vdda and vddd | at most 200 nA | 28.0 | 39.0, fast_hot | extracted, current bench |
-| LED pulse gain through the macro, tt | 75 to 125 kOhm | 99.2 | | extracted, pulse bench, whole circuit |
+| held line 1 us after the release (project) | at most 2 mV | 0.865 | 1.012, fast_hot | extracted, wake bench, whole circuit |
+| active current from vdda | at most 150 uA at tt | 119.8 | | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.9, fast_hot | extracted, current bench |
 | LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
-| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.3, slow_cold | extracted, headroom bench |
+| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 109.7, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
 | follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
-| reference start-up | at most 10 us | 1.11 | 1.32, slow_cold | schematic, startup bench |
-| enable buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.022 | 0.045, fast_hot | schematic, levels bench |
+| reference start-up | at most 10 us | 1.25 | 1.56, slow_cold | schematic, startup bench |
+| reference restart from its stopped state (project) | at most 10 us | 3.97 | 5.17, slow_cold | schematic, startup bench |
+| buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.027 | 0.052, fast_hot | schematic, levels bench |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | ⟨PL_TT⟩ | ⟨PL_W⟩ | extracted, power-on bench, whole circuit |
+| power-on, rst_n tied high (project) | at most 3 mV | ⟨PH_TT⟩ | ⟨PH_W⟩, not met | extracted, power-on bench, whole circuit |
+| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | ⟨PR_TT⟩ | ⟨PR_W⟩, not met | extracted, power-on bench, whole circuit |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer flow violations | 0 | 0 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, slow corner, 5% derate | at least 0 ns | 0.61 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, fast corner, 5% derate | at least 0 ns | 0.15 | | stock OpenROAD flow on sky130hd |
+| sequencer slack, slow corner, 5% derate, worse of setup and hold | at least 0 ns | 0.63 (hold; setup 7.91) | | stock OpenROAD flow on sky130hd |
+| sequencer slack, fast corner, 5% derate, worse of setup and hold | at least 0 ns | 0.16 (hold; setup 9.25) | | stock OpenROAD flow on sky130hd |
 
 The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml` in the same CI run, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's. The reference starts in 1.15 us at fast devices, 1.95 V and -20 C, and from its stopped state it restarts in 2.29 us there. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The five enable and bias_ok buffers draw 0.045 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 

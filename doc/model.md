@@ -32,7 +32,7 @@ Ctot is 16.35 pF at tt, below the 22 pF of the plan. With the loop closed, the p
 
 ## Agreement with the transistors
 
-Model bench on the extracted core, `make model` (the model bench of signoff/visnel.toml at the three corners), 2026-12-26, with the same figures as the run of 2026-12-25 before the enables were buffered. The terms are integrated from 100 Hz to 100 kHz.
+Model bench on the extracted core, the model bench of signoff/visnel.toml at the three corners in the clean-clone sign-off run of 2026-12-26 (`make model` runs the same bench). The terms are integrated from 100 Hz to 100 kHz.
 
 | | tt | slow_cold | fast_hot |
 |---|---|---|---|
