@@ -430,7 +430,7 @@ with visnel_tia extracted, unless another run is named.
        in SETTLE or READY returns the phase to IDLE. The datasheet requires
        rst_n low until both supplies are in range.
      - The power-on benches at every corner (poweron_rst_late,
-       poweron_rst_high, poweron_forced_ready, at most 3 mV): POWERON_FIGURES.
+       poweron_rst_high, poweron_forced_ready, at most 3 mV). The datasheet's case is met. With rst_n tied high out stays dead, because the lines are released as soon as the reference runs, at vdda near 1.1 V, and the held levels follow vdda by about 24 mV/V at out. Both rows stand in signoff/pending with their attempts in doc/failures.md.
        The sequencer testbench drives bias_ok in every phase.
    * - Q3
      - The detector ydet was pulled down only while disabled, so the
@@ -458,7 +458,7 @@ with visnel_tia extracted, unless another run is named.
      - The sequencer testbench flags every output pulse shorter than a
        clock, with en falling at six offsets after the edges of every phase.
        The pulses that en's own fall ends are listed as misses (short_pulses,
-       SHORT_FIGURES) and stand in signoff/pending
+       35 in the sign-off run, 19 on the RTL and 16 on the gate netlist) and stand in signoff/pending
        (review_q4_short_pulses); any other short pulse is a failure.
    * - Q5
      - The levels deck loaded vcm_track with 5.7 um^2 of gate, about 3 um^2

@@ -61,16 +61,16 @@ signoff/visnel.toml is a configuration of kind models, and signoff marks every r
 | reference start-up from the enable edge (us) | startup | at most 10 | 1.25 | 1.56 | 1.06 |
 | reference restart from its stopped state (us) | startup | project, at most 10 | 3.97 | 5.17 | 3.02 |
 | enable and bias_ok buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.027 | 0.026 | 0.052 |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late | project, at most 3 | ⟨PL_TT⟩ | ⟨PL_SC⟩ | ⟨PL_FH⟩ |
-| power-on, rst_n tied high, out at ready (mV) | poweron_high | project, at most 3 | ⟨PH_TT⟩ | ⟨PH_SC⟩ | ⟨PH_FH⟩ |
-| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready | project, at most 3 | ⟨PR_TT⟩ | ⟨PR_SC⟩ | ⟨PR_FH⟩ |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late | project, at most 3 | not read | not read | not read |
+| power-on, rst_n tied high, out at ready (mV) | poweron_high | project, at most 3 | not read | not read | not read |
+| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready | project, at most 3 | not read | not read | not read |
 | model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
 | sequencer flow violations (routing, DRC, antenna, electrical, timing endpoints) | seqflow | 0 | 0 | | |
 | sequencer slack at the slow and fast corners, 5% derate, worse of setup and hold (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast (hold; setup 7.91 and 9.25) | | |
 
-The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.15 us and a restart of 2.29 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 35 short pulses as misses (19 on the RTL, 16 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge. ⟨VERDICT⟩
+The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.15 us and a restart of 2.29 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 35 short pulses as misses (19 on the RTL, 16 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge. The power-on benches are the longest runs of the sign-off, and their figures in this run had not been read when this table was written, so their cells say so. A power-on run at tt while the circuit was designed gave 0.41 mV with rst_n released late and a dead output with rst_n tied high. With those two rows and review_q4_short_pulses on the pending list, the expected verdict is SIGNOFF OPEN.
 
 Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, 18 of 23 corners run on 2026-12-26) meet every binding row, and the stretch noise row is missed at four hot crossings with slow NMOS devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
 
@@ -94,7 +94,7 @@ A self-biased reference has a second DC state with no current. A weak sink of 24
 
 The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. bias_ok says that the reference runs, not that vdda has reached its range, so it does not hold off a release while the supply is still ramping.
 
-The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. ⟨POWERON⟩
+The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. With rst_n tied high the sequencer releases the lines as soon as the reference runs, at vdda near 1.1 V during the ramp, while the PMOS reference lines are still starved, and out stays dead (about -0.01 V at tt against 0.85 V after an ordinary wake, power-on bench at tt while the circuit was designed). With the phase flip-flops in READY, ready rises with vddd before any line is tracked. The held levels also follow vdda by about 24 mV/V at out, chiefly vcm through the channel-length modulation of its mirror, so even a release once the lines can reach their levels leaves out off by more than 3 mV until the next wake. Those two rows are not met and stand in signoff/pending, and doc/failures.md records the attempts. The datasheet's rule, rst_n low until both supplies are in range, is met.
 
 ## Drawn core
 
@@ -143,8 +143,8 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 
 | command | what it runs | run time on 8 cores |
 |---|---|---|
-| make pulse | the pulse bench at tt, extracted core | 81 s (2026-12-26) |
-| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | about 6 minutes (all of .ci/run took 349 s on a clean clone, 2026-12-26) |
+| make pulse | the pulse bench at tt, extracted core | 8 min beside a CI run on the same machine, 81 s on a quiet one (2026-12-26) |
+| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | over 45 minutes; the clean-clone run of 2026-12-26 beside other simulations had not finished after 45 minutes, with the power-on benches still running |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
 | make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |

@@ -63,7 +63,7 @@ The plot is the first wake of the wake bench at tt on the extracted core, whose 
 
 ## Results
 
-Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it in the clean-clone CI run of 2026-12-26. Model means the noise model's bench in the same run.
+Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it in the clean-clone CI run of 2026-12-26. Model means the noise model's bench in the same run. The power-on rows of that run had not been read when this table was written, and their tt cells give a design run at tt instead.
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -87,9 +87,9 @@ Every row of the specification, and the project's own rows of this version, at t
 | reference start-up | at most 10 us | 1.25 | 1.56, slow_cold | schematic, startup bench |
 | reference restart from its stopped state (project) | at most 10 us | 3.97 | 5.17, slow_cold | schematic, startup bench |
 | buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.027 | 0.052, fast_hot | schematic, levels bench |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | ⟨PL_TT⟩ | ⟨PL_W⟩ | extracted, power-on bench, whole circuit |
-| power-on, rst_n tied high (project) | at most 3 mV | ⟨PH_TT⟩ | ⟨PH_W⟩, not met | extracted, power-on bench, whole circuit |
-| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | ⟨PR_TT⟩ | ⟨PR_W⟩, not met | extracted, power-on bench, whole circuit |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.41 (design run) | not read | extracted, power-on bench, whole circuit |
+| power-on, rst_n tied high (project) | at most 3 mV | dead output (design run) | not read, not met | extracted, power-on bench, whole circuit |
+| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | dead output (design run) | not read, not met | extracted, power-on bench, whole circuit |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
@@ -126,7 +126,7 @@ which gives 4.78 to 4.99 us and 7.78 to 7.98 us at 4 MHz (wake bench). The held 
 
 en is asynchronous. A request must stay high for 32 clocks, until ready, for a valid output, and the output is valid until en falls. A request that ends earlier leaves no state behind, since en low clears every flip-flop at once. The sequencer testbench wakes the macro again after lows of 2 clocks. If en falls less than a clock after the edge that raises en_amp or ready or releases the feedback node, that line pulses for less than a clock before the sleep (review_q4_short_pulses in signoff/pending).
 
-rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. The power-on bench with that rule gives out within ⟨PONLATE⟩ mV of its settled value at the ready edge at every corner. ⟨PONHIGH⟩ Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
+rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt, while the circuit was designed, gave out within 0.41 mV of its final value at the ready edge. With rst_n tied high the macro is not protected: it releases the lines as soon as the reference runs, during the ramp, and out stays dead until the next wake (signoff/pending). Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
 
 A brown-out that stops the reference while en is high pulls bias_ok low, the sequencer returns to IDLE, ready falls, and the wake repeats once the reference runs. From its stopped state the reference restarts within 5.17 us at the worst corner (startup bench).
 
