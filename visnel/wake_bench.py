@@ -6,13 +6,12 @@ simulates the sequencer's gate netlist with the kit's cell netlists.
 """
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
 
 from visnel import command_bench
-from visnel.command_bench import signoff_environment
+from visnel.command_bench import signoff_environment, write_macro_setup
 
 ROOT = Path(__file__).resolve().parent.parent
 TRANSIENT = ROOT / "benches" / "wake.sp"
@@ -38,26 +37,6 @@ class WakeError(ValueError):
 
 def environment():
     return signoff_environment("wake", WakeError)
-
-
-def write_setup(folder, header, netlist):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise WakeError("PDK_ROOT is not set, so the kit's standard cells cannot be found")
-    if not SEQUENCER.is_file():
-        raise WakeError(f"{SEQUENCER} is missing, so run make seq first")
-    cells = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                       "set ngbehavior=hsa\n")
-    (folder / "setup.spice").write_text("\n".join([
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'spice/visnel.spice'}",
-        f".include {SEQUENCER}",
-        f".include {cells}",
-        f".include {ROOT / 'benches/include/frontend.spice'}",
-        f".include {ROOT / 'benches/include/held_core.spice'}",
-        ""]))
 
 
 def run_deck(folder, deck):
@@ -141,7 +120,7 @@ def main():
     try:
         values = environment()
         folder = Path(values["SIGNOFF_DIR"])
-        write_setup(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"])
+        write_macro_setup(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"], SEQUENCER, WakeError)
         levels = read_levels(run_deck(folder, LEVELS))
         wakes = read_wakes(run_deck(folder, TRANSIENT))
     except (WakeError, OSError) as error:
