@@ -17,8 +17,8 @@ module visnel_seq #(
     localparam int unsigned COUNT_WIDTH = 5;
 
     // PHASES
-    // Each phase is the set of flags that it raises, so released and ready
-    // are flip-flops and never glitch while the phase changes.
+    // Each phase is the set of flags that it raises, so released and the
+    // ready flag are flip-flops and never glitch while the phase changes.
     typedef enum logic [2:0] {
         IDLE   = 3'b000,
         RESET  = 3'b001,  // amplifier on
@@ -121,9 +121,14 @@ module visnel_seq #(
     // The reference needs no clock, so the bias follows the wake request
     // without the synchroniser and the held lines track from en. fb_short
     // takes clear_n too, so it closes as the bias falls rather than a
-    // flip-flop clear later. No output glitches while en and rst_n are
-    // steady, since each is a flip-flop or one gate whose only clocked input
-    // is released.
+    // flip-flop clear later. No output glitches while en, rst_n and bias_ok
+    // are steady, since each is a flip-flop or one gate with at most one
+    // clocked input.
+    // ready is gated by the live bias_ok, so it is low while the reference
+    // is down whatever the flip-flops hold, as after a power-on with rst_n
+    // tied high. The phase still leaves READY through the synchroniser, so a
+    // low that it sampled but that ends within two clocks lets ready rise
+    // again until the phase leaves.
     // A fall of en or rst_n shortly after a clock edge can still leave a
     // runt. en_amp and ready rise on an edge and fb_short falls on one, and
     // each must return as en falls, so a fall t after that edge gives a
@@ -138,6 +143,6 @@ module visnel_seq #(
     assign en_amp    = phase[0];
     assign vcm_track = clear_n & ~released;
     assign fb_short  = ~(clear_n & released);
-    assign ready     = phase[2];
+    assign ready     = phase[2] & bias_ok;
 
 endmodule

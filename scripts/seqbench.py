@@ -18,7 +18,9 @@ TESTBENCHES = {
 }
 OUTPUTS = 5
 # en_bias is en and rst_n through one gate, so it is known before any reset.
-STATE_OUTPUTS = 4
+# ready is the READY flag gated by bias_ok, so it is a known 0 as well while
+# bias_ok is held at 0.
+STATE_OUTPUTS = {"0": 3, "1": 4, "x": 4}
 TIMEOUT_S = 300
 SHOWN_LINES = 10
 
@@ -86,9 +88,9 @@ def read_reset(text, bias_level):
         raise SeqBenchError(f"{unknown} unknown outputs out of {outputs}")
     # An output of the state already known before reset means something set
     # the state, so the run would not show what reset alone does.
-    if start_unknown != STATE_OUTPUTS:
-        raise SeqBenchError(f"{start_unknown} outputs were unknown before reset, expected the {STATE_OUTPUTS} "
-                            "that come from the state")
+    if start_unknown != STATE_OUTPUTS[bias_level]:
+        raise SeqBenchError(f"{start_unknown} outputs were unknown before reset, expected the "
+                            f"{STATE_OUTPUTS[bias_level]} that come from the state with bias_ok at {bias_level}")
     return {"unknown": unknown, "lines": named}
 
 

@@ -31,7 +31,13 @@ UNKNOWN ready is x at 1.310 us, 0.000 us after rst_n rose, bias_ok x through res
 UNKNOWN en_amp is z at 2.000 us, 0.690 us after rst_n rose, bias_ok x through reset
 SEQRESET bias_ok x outputs 5 unknown 2 start_unknown 4
 """
-CLEAN_RESET_RUN = "SEQRESET bias_ok {} outputs 5 unknown 0 start_unknown 4\n"
+CLEAN_RESET_RUN = "SEQRESET bias_ok {} outputs 5 unknown 0 start_unknown {}\n"
+# ready is gated by bias_ok, so it is known before reset while bias_ok is 0.
+START_UNKNOWN = {"0": 3, "1": 4, "x": 4}
+
+
+def clean_reset_run(level, start_level=None):
+    return CLEAN_RESET_RUN.format(level, START_UNKNOWN[start_level or level])
 
 
 def figures(text):
@@ -133,19 +139,26 @@ def test_reset_state_known_before_reset_fails():
         read_reset(RESET_RUN.replace("start_unknown 4", "start_unknown 3"), "x")
 
 
+def test_reset_ready_unknown_before_reset_with_bias_ok_low_fails():
+    with pytest.raises(SeqBenchError, match="4 outputs were unknown before reset, expected the 3"):
+        read_reset(clean_reset_run("0", start_level="1"), "0")
+    with pytest.raises(SeqBenchError, match="3 outputs were unknown before reset, expected the 4"):
+        read_reset(clean_reset_run("1", start_level="0"), "1")
+
+
 def test_reset_runs_sum_over_bias_levels():
-    texts = {"0": CLEAN_RESET_RUN.format("0"), "1": CLEAN_RESET_RUN.format("1"), "x": RESET_RUN}
+    texts = {"0": clean_reset_run("0"), "1": clean_reset_run("1"), "x": RESET_RUN}
     assert read_resets(texts)["unknown"] == 2
-    texts["x"] = CLEAN_RESET_RUN.format("x")
+    texts["x"] = clean_reset_run("x")
     assert read_resets(texts)["unknown"] == 0
 
 
 def test_reset_run_of_another_bias_level_fails():
-    texts = {"0": CLEAN_RESET_RUN.format("0"), "1": CLEAN_RESET_RUN.format("0"), "x": RESET_RUN}
+    texts = {"0": clean_reset_run("0"), "1": clean_reset_run("0"), "x": RESET_RUN}
     with pytest.raises(SeqBenchError, match="held bias_ok at 0 through reset, expected 1"):
         read_resets(texts)
     with pytest.raises(SeqBenchError, match="no reset run with bias_ok at 1"):
-        read_resets({"0": CLEAN_RESET_RUN.format("0"), "x": RESET_RUN})
+        read_resets({"0": clean_reset_run("0"), "x": RESET_RUN})
 
 
 # RUNS
@@ -157,7 +170,9 @@ def test_reset_test_catches_unreset_ready(tmp_path):
     result = run_script("reset", "--rtl", str(tmp_path / "rtl" / "visnel_seq.sv"), "--rtl-only", out=tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
     assert figures(result.stdout)["unknown_outputs"] == 3
-    for level in ("0", "1", "x"):
+    # With bias_ok low through reset, ready shows the unreset flag only once bias_ok rises, 0.6 us after the release.
+    assert "rtl: UNKNOWN ready is x at 1.910 us, 0.600 us after rst_n rose, bias_ok 0 through reset" in result.stdout
+    for level in ("1", "x"):
         assert f"rtl: UNKNOWN ready is x at 1.310 us, 0.000 us after rst_n rose, bias_ok {level} through reset" in result.stdout
 
 
@@ -178,7 +193,7 @@ def test_rtl_bench_passes_with_listed_misses(tmp_path):
 
 @pytest.mark.parametrize("fault, message", [
     ("seq_single_stage_sync", "got RESET"),
-    ("seq_bias_ok_ignored_in_ready", "gated clock stayed low at an edge where the model in READY runs it"),
+    ("seq_bias_ok_ignored_in_ready", "gated clock stayed low at an edge where the model in READY with bias_ok low runs it"),
 ])
 def test_fault_patch_fails_the_rtl_bench(tmp_path, fault, message):
     (tmp_path / "rtl").mkdir()

@@ -19,6 +19,7 @@ module visnel_seq_tb;
     localparam logic [4:0] RESET_OUT  = 5'b01111;
     localparam logic [4:0] SETTLE_OUT = 5'b00101;
     localparam logic [4:0] READY_OUT  = 5'b10101;
+    localparam logic [4:0] READY_LOW_OUT = 5'b00101;  // ready follows bias_ok, so this is SETTLE's vector
 
     // rst_n and en start at X and fall at 1 ns, so that the clear is an edge
     // that every flip-flop process is already waiting for.
@@ -55,6 +56,7 @@ module visnel_seq_tb;
     realtime last_awake_change = -1.0e9;
     realtime last_en_change = -1.0e9;
     realtime last_bias_change = -1.0e9;
+    realtime previous_bias_change = -1.0e9;
 
     task automatic drive(input logic en_value, input logic rst_value);
         if (en_value !== en) last_en_change = $realtime;
@@ -64,7 +66,10 @@ module visnel_seq_tb;
     endtask
 
     task automatic set_bias(input logic value);
-        if (value !== bias_ok) last_bias_change = $realtime;
+        if (value !== bias_ok) begin
+            previous_bias_change = last_bias_change;
+            last_bias_change = $realtime;
+        end
         bias_ok = value;
     endtask
 
@@ -98,6 +103,17 @@ module visnel_seq_tb;
             READY_OUT:  return "READY";
             default:    return "no phase";
         endcase
+    endfunction
+
+    // Expected vector of a phase named in a scenario
+    function automatic logic [4:0] named_outputs(input string name);
+        if (name == "IDLE") return IDLE_OUT;
+        if (name == "SYNC") return SYNC_OUT;
+        if (name == "RESET") return RESET_OUT;
+        if (name == "SETTLE") return SETTLE_OUT;
+        if (name == "READY") return READY_OUT;
+        if (name == "READY with bias_ok low") return READY_LOW_OUT;
+        return 5'bxxxxx;
     endfunction
 
     function automatic string describe(input logic [4:0] value);
@@ -199,13 +215,19 @@ module visnel_seq_tb;
         return en_sample && (state.phase != MODEL_READY || !(bias_sample && state.bias_sync == 2'b11));
     endfunction
 
+    // ready is the READY phase gated by the present bias_ok.
     function automatic logic [4:0] model_outputs(input model_t state);
         case (state.phase)
             MODEL_IDLE:   return SYNC_OUT;
             MODEL_RESET:  return RESET_OUT;
             MODEL_SETTLE: return SETTLE_OUT;
-            default:      return READY_OUT;
+            default:      return (bias_ok === 1'b1) ? READY_OUT : READY_LOW_OUT;
         endcase
+    endfunction
+
+    function automatic string model_name(input model_t state);
+        if (state.phase == MODEL_READY && bias_ok !== 1'b1) return "READY with bias_ok low";
+        return phase_name(model_outputs(state));
     endfunction
 
     // Values that an edge can have sampled, as a mask of {1, 0}
@@ -224,21 +246,21 @@ module visnel_seq_tb;
     endtask
 
     // Icarus cannot size a queue local to a task, so these are static.
-    logic [4:0] shown_outputs [$];
+    string shown_names [$];
     model_word_t left_states [$];
 
     function automatic string model_list();
         string text = "";
         model_t state;
         bit found;
-        shown_outputs.delete();
+        shown_names.delete();
         foreach (states[i]) begin
             state = states[i];
             found = 1'b0;
-            foreach (shown_outputs[j]) if (shown_outputs[j] == model_outputs(state)) found = 1'b1;
+            foreach (shown_names[j]) if (shown_names[j] == model_name(state)) found = 1'b1;
             if (!found) begin
-                shown_outputs.push_back(model_outputs(state));
-                text = {text, (text == "") ? "" : " or ", phase_name(model_outputs(state))};
+                shown_names.push_back(model_name(state));
+                text = {text, (text == "") ? "" : " or ", model_name(state)};
             end
         end
         return text;
@@ -341,18 +363,21 @@ module visnel_seq_tb;
     end
 
     // SHORT PULSES
-    // Each output edge is put down to a clock edge (up to WINDOW_NS after a
-    // rising edge) or to the request (up to ASYNC_NS after en & rst_n moved,
-    // and towards the level that the request sets at once), and an edge with
-    // neither cause fails. A pulse shorter than a clock fails too, except in
-    // two cases. One is the request's own pulse, when the bench holds en or
-    // rst_n for less than a clock and a line follows it both ways. The other
+    // Each output edge is put down to the request (up to ASYNC_NS after
+    // en & rst_n moved, and towards the level that the request sets at once),
+    // to bias_ok for ready (up to ASYNC_NS after it moved, and towards its
+    // level) or to a clock edge (up to WINDOW_NS after a rising edge), and an
+    // edge with no cause fails. A pulse shorter than a clock fails too, except
+    // in three cases. One is the request's own pulse, when the bench holds en
+    // or rst_n for less than a clock and a line follows it both ways. Another
     // is a line that a clock edge moved and the request's fall moved back
     // within a clock, which no gating can avoid without delaying the
-    // shutdown, and it is listed as a miss.
+    // shutdown, and it is listed as a miss. The third is given at its rule.
     localparam int CAUSE_NONE    = 0;
     localparam int CAUSE_CLOCK   = 1;
     localparam int CAUSE_REQUEST = 2;
+    localparam int CAUSE_BIAS    = 3;
+    localparam int READY_LINE    = 4;
 
     logic [4:0] last_outputs = 5'bxxxxx;
     realtime line_edge_time [5] = '{-1.0e9, -1.0e9, -1.0e9, -1.0e9, -1.0e9};
@@ -374,10 +399,13 @@ module visnel_seq_tb;
         int cause = CAUSE_NONE;
         realtime cause_time = -1.0e9;
         realtime width = $realtime - line_edge_time[line];
-        bit own_pulse, early_fall;
+        bit own_pulse, early_fall, bias_pulse;
         if ($realtime - last_awake_change <= ASYNC_NS && value === request_level(line, awake)) begin
             cause = CAUSE_REQUEST;
             cause_time = last_awake_change;
+        end else if (line == READY_LINE && $realtime - last_bias_change <= ASYNC_NS && value === bias_ok) begin
+            cause = CAUSE_BIAS;
+            cause_time = last_bias_change;
         end else if ($realtime - last_clock_rise <= WINDOW_NS) begin
             cause = CAUSE_CLOCK;
             cause_time = last_clock_rise;
@@ -385,6 +413,14 @@ module visnel_seq_tb;
         own_pulse = line_cause[line] == CAUSE_REQUEST && cause == CAUSE_REQUEST && cause_time != line_cause_time[line];
         early_fall = line_cause[line] == CAUSE_CLOCK && cause == CAUSE_REQUEST && awake === 1'b0
                      && cause_time - line_cause_time[line] < PERIOD_NS;
+        // A ready pulse that repeats a pulse of bias_ok edge for edge, at the
+        // same length, is allowed. ready is a status pin to the ADC, not a
+        // line into the analog core, so it may follow the reference's flag
+        // however short its pulse.
+        bias_pulse = line == READY_LINE && line_cause[line] == CAUSE_BIAS && cause == CAUSE_BIAS
+                     && line_cause_time[line] == previous_bias_change
+                     && width - (cause_time - line_cause_time[line]) < 0.001
+                     && (cause_time - line_cause_time[line]) - width < 0.001;
         if (checking && !$isunknown(value)) begin
             checks++;
             if (cause == CAUSE_NONE)
@@ -394,7 +430,7 @@ module visnel_seq_tb;
                 $display("MISS at %0.3f us, wake %0d (%s): %s %s for %0.3f ns, the request fell %0.3f ns after the clock edge that moved it",
                          $realtime / 1000.0, wake_number, wake_label, line_names[line], level_name(!value),
                          width, cause_time - line_cause_time[line]);
-            end else if (width < PERIOD_NS && line_cause[line] != CAUSE_NONE && !own_pulse)
+            end else if (width < PERIOD_NS && line_cause[line] != CAUSE_NONE && !own_pulse && !bias_pulse)
                 fail($sformatf("%s %s for %0.3f ns, shorter than a clock", line_names[line], level_name(!value), width));
         end
         line_edge_time[line] = $realtime;
@@ -417,6 +453,17 @@ module visnel_seq_tb;
             checks++;
             if (outputs !== SYNC_OUT)
                 fail({"the request did not raise en_bias and vcm_track at once, got ", describe(outputs)});
+        end
+    end
+
+    // READY ON BIAS_OK
+    // ready must be low within ASYNC_NS of a fall of bias_ok, whatever the
+    // phase and before any clock edge can have moved it.
+    always @(negedge bias_ok) begin
+        #(ASYNC_NS);
+        if (checking && bias_ok === 1'b0) begin
+            checks++;
+            if (ready !== 1'b0) fail({"bias_ok fell and ready did not follow at once, got ", describe(outputs)});
         end
     end
 
@@ -444,8 +491,8 @@ module visnel_seq_tb;
     // fall within WINDOW_NS of an edge may find the phase before that edge.
     task automatic fall(input string line, input string phase_meant, input string phase_before);
         realtime fall_time;
-        string shown = phase_name(outputs);
-        if (shown != phase_meant && !(shown == phase_before && $realtime - last_clock_rise <= WINDOW_NS))
+        if (outputs !== named_outputs(phase_meant)
+            && !(outputs === named_outputs(phase_before) && $realtime - last_clock_rise <= WINDOW_NS))
             fail({line, " was to fall in ", phase_meant, " but the outputs show ", describe(outputs)});
         if (line == "rst_n") drive(en, 1'b0);
         else drive(1'b0, rst_n);
@@ -487,7 +534,7 @@ module visnel_seq_tb;
         repeat (edges) @(posedge clk);
         #(SAMPLE_NS);
         checks++;
-        if (phase_name(outputs) != phase_meant)
+        if (outputs !== named_outputs(phase_meant))
             fail({"expected ", phase_meant, ", got ", describe(outputs)});
     endtask
 
@@ -721,8 +768,8 @@ module visnel_seq_tb;
 
         biased_wake("bias_ok falls in READY, phases of the repeated wake");
         bias_after(35, 40.0, 1'b0);
-        expect_phase(1, "READY");
-        expect_phase(1, "READY");
+        expect_phase(1, "READY with bias_ok low");
+        expect_phase(1, "READY with bias_ok low");
         expect_phase(1, "SYNC");
         expect_phase(1, "RESET");
         bias_after(0, 100.0, 1'b1);
@@ -737,7 +784,7 @@ module visnel_seq_tb;
         // en falls while the clock runs in READY, and after the repeated wake raises en_amp
         biased_wake("en falls in READY with bias_ok low");
         bias_after(35, 40.0, 1'b0);
-        fall_after(1, 40.0, "READY", "READY");
+        fall_after(1, 40.0, "READY with bias_ok low", "READY with bias_ok low");
         sleep_clocks(3);
 
         biased_wake("en falls after the repeated wake's RESET edge");
