@@ -38,9 +38,9 @@ set_false_path -hold -from [get_ports {en bias_ok rst_n}]
 set_output_delay -max 125 -clock clk [all_outputs]
 set_output_delay -min 0 -clock clk [all_outputs]
 
-# en_bias, vcm_track and fb_short follow en and rst_n through gates alone,
-# and ready follows bias_ok through one gate. The output delay is subtracted
-# from a maximum delay too, so 135 ns keeps those paths to the same 10 ns as
-# every other load of the three ports.
+# en_bias, vcm_track and fb_short follow en and rst_n, and ready follows
+# bias_ok, through gates alone. The output delay is subtracted from a maximum
+# delay too, so 135 ns keeps those paths to the same 10 ns as every other load
+# of the three ports.
 set_max_delay 135 -ignore_clock_latency -from [get_ports {en rst_n}] -to [get_ports {en_bias vcm_track fb_short}]
 set_max_delay 135 -ignore_clock_latency -from [get_ports bias_ok] -to [get_ports ready]

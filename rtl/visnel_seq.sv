@@ -124,11 +124,12 @@ module visnel_seq #(
     // flip-flop clear later. No output glitches while en, rst_n and bias_ok
     // are steady, since each is a flip-flop or one gate with at most one
     // clocked input.
-    // ready is gated by the live bias_ok, so it is low while the reference
-    // is down whatever the flip-flops hold, as after a power-on with rst_n
-    // tied high. The phase still leaves READY through the synchroniser, so a
-    // low that it sampled but that ends within two clocks lets ready rise
-    // again until the phase leaves.
+    // ready is gated by bias_running, so it falls with bias_ok whatever the
+    // flip-flops hold, as after a power-on with rst_n tied high. It rises
+    // again only once both synchroniser stages are high, and after a low that
+    // the synchroniser sampled, the edge that raises the second stage again
+    // is never earlier than the one that takes the phase out of READY. ready
+    // then stays low until the repeated wake reaches READY.
     // A fall of en or rst_n shortly after a clock edge can still leave a
     // runt. en_amp and ready rise on an edge and fb_short falls on one, and
     // each must return as en falls, so a fall t after that edge gives a
@@ -143,6 +144,6 @@ module visnel_seq #(
     assign en_amp    = phase[0];
     assign vcm_track = clear_n & ~released;
     assign fb_short  = ~(clear_n & released);
-    assign ready     = phase[2] & bias_ok;
+    assign ready     = phase[2] & bias_running;
 
 endmodule

@@ -172,7 +172,8 @@ def main(argv=None):
     folder = options.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "seqbench" / options.mode)
     folder.mkdir(parents=True, exist_ok=True)
     rtl = options.rtl.resolve()
-    # Misses are short pulses that only an early fall of en explains. They
+    # Misses are short pulses that only an early fall of en, or a bias_ok low
+    # gone before the flip-flop that sampled it has switched, explains. They
     # are counted apart, so that failures still gates everything else.
     if options.mode == "bench":
         figures = {"failures": "failures", "misses": "short_pulses"}

@@ -169,11 +169,13 @@ def test_reset_test_catches_unreset_ready(tmp_path):
         subprocess.run(["patch", "-p1", "-d", str(tmp_path)], stdin=patch, check=True, capture_output=True)
     result = run_script("reset", "--rtl", str(tmp_path / "rtl" / "visnel_seq.sv"), "--rtl-only", out=tmp_path / "run")
     assert result.returncode == 0, result.stdout + result.stderr
-    assert figures(result.stdout)["unknown_outputs"] == 3
-    # With bias_ok low through reset, ready shows the unreset flag only once bias_ok rises, 0.6 us after the release.
-    assert "rtl: UNKNOWN ready is x at 1.910 us, 0.600 us after rst_n rose, bias_ok 0 through reset" in result.stdout
+    # ready shows the unreset flag once bias_ok has passed the synchroniser,
+    # two edges after the release. With bias_ok low through reset, the flag
+    # is loaded before then.
+    assert figures(result.stdout)["unknown_outputs"] == 2
+    assert "bias_ok 0 through reset" not in result.stdout
     for level in ("1", "x"):
-        assert f"rtl: UNKNOWN ready is x at 1.310 us, 0.000 us after rst_n rose, bias_ok {level} through reset" in result.stdout
+        assert f"rtl: UNKNOWN ready is x at 1.750 us, 0.440 us after rst_n rose, bias_ok {level} through reset" in result.stdout
 
 
 def test_reset_test_passes_the_rtl(tmp_path):

@@ -7,6 +7,11 @@ module visnel_seq_tb;
     localparam real SAMPLE_NS = 100.0;  // output check after each rising edge
     localparam real WINDOW_NS = 2.0;    // an input this close to a rising edge may be sampled by it or not
     localparam real ASYNC_NS  = 2.0;    // outputs must follow en or rst_n within this
+`ifdef NETLIST
+    localparam real CLOCK_TO_Q_NS = 1.0;  // UNIT_DELAY of the kit's cell models
+`else
+    localparam real CLOCK_TO_Q_NS = 0.0;
+`endif
     localparam int SYNC_STAGES   = 2;
     localparam int RESET_CYCLES  = 17;
     localparam int SETTLE_CYCLES = 12;
@@ -19,7 +24,7 @@ module visnel_seq_tb;
     localparam logic [4:0] RESET_OUT  = 5'b01111;
     localparam logic [4:0] SETTLE_OUT = 5'b00101;
     localparam logic [4:0] READY_OUT  = 5'b10101;
-    localparam logic [4:0] READY_LOW_OUT = 5'b00101;  // ready follows bias_ok, so this is SETTLE's vector
+    localparam logic [4:0] READY_LOW_OUT = 5'b00101;  // ready gated off, so this is SETTLE's vector
 
     // rst_n and en start at X and fall at 1 ns, so that the clear is an edge
     // that every flip-flop process is already waiting for.
@@ -113,6 +118,7 @@ module visnel_seq_tb;
         if (name == "SETTLE") return SETTLE_OUT;
         if (name == "READY") return READY_OUT;
         if (name == "READY with bias_ok low") return READY_LOW_OUT;
+        if (name == "READY with bias_ok low in the synchroniser") return READY_LOW_OUT;
         return 5'bxxxxx;
     endfunction
 
@@ -215,18 +221,20 @@ module visnel_seq_tb;
         return en_sample && (state.phase != MODEL_READY || !(bias_sample && state.bias_sync == 2'b11));
     endfunction
 
-    // ready is the READY phase gated by the present bias_ok.
+    // ready is the READY phase gated by the present bias_ok and both of its
+    // synchroniser stages.
     function automatic logic [4:0] model_outputs(input model_t state);
         case (state.phase)
             MODEL_IDLE:   return SYNC_OUT;
             MODEL_RESET:  return RESET_OUT;
             MODEL_SETTLE: return SETTLE_OUT;
-            default:      return (bias_ok === 1'b1) ? READY_OUT : READY_LOW_OUT;
+            default:      return (bias_ok === 1'b1 && state.bias_sync == 2'b11) ? READY_OUT : READY_LOW_OUT;
         endcase
     endfunction
 
     function automatic string model_name(input model_t state);
         if (state.phase == MODEL_READY && bias_ok !== 1'b1) return "READY with bias_ok low";
+        if (state.phase == MODEL_READY && state.bias_sync != 2'b11) return "READY with bias_ok low in the synchroniser";
         return phase_name(model_outputs(state));
     endfunction
 
@@ -368,11 +376,12 @@ module visnel_seq_tb;
     // to bias_ok for ready (up to ASYNC_NS after it moved, and towards its
     // level) or to a clock edge (up to WINDOW_NS after a rising edge), and an
     // edge with no cause fails. A pulse shorter than a clock fails too, except
-    // in three cases. One is the request's own pulse, when the bench holds en
+    // in four cases. One is the request's own pulse, when the bench holds en
     // or rst_n for less than a clock and a line follows it both ways. Another
     // is a line that a clock edge moved and the request's fall moved back
     // within a clock, which no gating can avoid without delaying the
-    // shutdown, and it is listed as a miss. The third is given at its rule.
+    // shutdown, and it is listed as a miss. The other two are given at their
+    // rules.
     localparam int CAUSE_NONE    = 0;
     localparam int CAUSE_CLOCK   = 1;
     localparam int CAUSE_REQUEST = 2;
@@ -399,7 +408,7 @@ module visnel_seq_tb;
         int cause = CAUSE_NONE;
         realtime cause_time = -1.0e9;
         realtime width = $realtime - line_edge_time[line];
-        bit own_pulse, early_fall, bias_pulse;
+        bit own_pulse, early_fall, bias_pulse, sync_runt;
         if ($realtime - last_awake_change <= ASYNC_NS && value === request_level(line, awake)) begin
             cause = CAUSE_REQUEST;
             cause_time = last_awake_change;
@@ -421,6 +430,14 @@ module visnel_seq_tb;
                      && line_cause_time[line] == previous_bias_change
                      && width - (cause_time - line_cause_time[line]) < 0.001
                      && (cause_time - line_cause_time[line]) - width < 0.001;
+        // A bias_ok low across an edge that ends before the first
+        // synchroniser stage's Q falls lets ready rise until that Q falls.
+        // It is listed as a miss because bias_ok comes from an l = 1 buffer
+        // whose edges take tens of ns, so no low of the core ends so soon.
+        sync_runt = line == READY_LINE && value === 1'b0 && line_cause[line] == CAUSE_BIAS && cause == CAUSE_CLOCK
+                    && bias_ok === 1'b1 && line_cause_time[line] == last_bias_change
+                    && previous_bias_change <= last_clock_rise && last_bias_change > last_clock_rise
+                    && $realtime - last_clock_rise <= CLOCK_TO_Q_NS + 0.001;
         if (checking && !$isunknown(value)) begin
             checks++;
             if (cause == CAUSE_NONE)
@@ -430,6 +447,10 @@ module visnel_seq_tb;
                 $display("MISS at %0.3f us, wake %0d (%s): %s %s for %0.3f ns, the request fell %0.3f ns after the clock edge that moved it",
                          $realtime / 1000.0, wake_number, wake_label, line_names[line], level_name(!value),
                          width, cause_time - line_cause_time[line]);
+            end else if (sync_runt) begin
+                misses++;
+                $display("MISS at %0.3f us, wake %0d (%s): ready high for %0.3f ns, bias_ok rose %0.3f ns after the clock edge that sampled it low",
+                         $realtime / 1000.0, wake_number, wake_label, width, last_bias_change - last_clock_rise);
             end else if (width < PERIOD_NS && line_cause[line] != CAUSE_NONE && !own_pulse && !bias_pulse)
                 fail($sformatf("%s %s for %0.3f ns, shorter than a clock", line_names[line], level_name(!value), width));
         end
@@ -778,6 +799,21 @@ module visnel_seq_tb;
         expect_phase(11, "SETTLE");
         expect_phase(1, "READY");
         fall_after(4, 40.0, "READY", "READY");
+        set_bias(1'b0);
+        sleep_clocks(3);
+
+        // A low sampled across edge 36 and gone by edge 37 keeps ready low through the repeated wake
+        biased_wake("bias_ok dips across an edge in READY, phases of the repeated wake");
+        bias_dip(35, 240.0, 20.0);
+        expect_phase(0, "READY with bias_ok low in the synchroniser");
+        expect_phase(1, "READY with bias_ok low in the synchroniser");
+        expect_phase(1, "SYNC");
+        expect_phase(1, "RESET");
+        expect_phase(16, "RESET");
+        expect_phase(1, "SETTLE");
+        expect_phase(11, "SETTLE");
+        expect_phase(1, "READY");
+        fall_after(2, 40.0, "READY", "READY");
         set_bias(1'b0);
         sleep_clocks(3);
 

@@ -31,7 +31,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | en | digital in | wake request, asynchronous to clk, active high |
 | clk | digital in | clock of 4 MHz at most, needed while en is high |
 | rst_n | digital in | asynchronous reset, active low |
-| ready | digital out | asserted a fixed count of clocks after the wake request is synchronised |
+| ready | digital out | asserted a fixed count of clocks after the wake request is synchronised, low at once while the reference is down |
 
 ## Operating conditions
 
@@ -105,14 +105,14 @@ The reflective-sensing gain setting of the specification is not built, so the ma
 
 ### Digital pins
 
-en, clk and rst_n are CMOS inputs of sky130_fd_sc_hd cells on vddd, and ready is the Q output of a dfrtp_1 on vddd, so every digital pin swings from vssa to vddd with the kit cells' own thresholds. None has a Schmitt trigger. The loads below are the Liberty pin capacitances of the cells that each input drives in the project's gate netlist, at tt (`make integrator`, scripts/pin_loads.py, 2026-12-26).
+en, clk and rst_n are CMOS inputs of sky130_fd_sc_hd cells on vddd, and ready is the output of a nor2_1 on vddd, so every digital pin swings from vssa to vddd with the kit cells' own thresholds. None has a Schmitt trigger. ready is a gate, the READY phase AND bias_ok AND both stages of its synchroniser, so it falls as soon as the reference stops and stays low through the repeated wake until that wake reaches READY. The loads below are the Liberty pin capacitances of the cells that each input drives in the project's gate netlist, at tt (scripts/pin_loads.py on the netlist of `make seq`, 2026-12-26).
 
 | pin | drives | load or drive |
 |---|---|---|
 | clk | and2_4 A, dlxtn_1 GATE_N | 4.07 fF |
 | rst_n | and2_0 B | 1.64 fF |
 | en | and2_0 A, o21a_1 B1, dfrtp_1 D | 5.95 fF |
-| ready | dfrtp_1 Q, drive strength 1 | 157 (174.9 fF of max_capacitance, 17.6 fF used inside the sequencer) fF of load left for the integrator |
+| ready | nor2_1 Y, drive strength 1 | 86.1 fF of load left for the integrator (86.1 fF of max_capacitance, none used inside the sequencer) |
 
 ### Clock and wake time
 
@@ -128,7 +128,7 @@ en is asynchronous. A request must stay high for 32 clocks, until ready, for a v
 
 rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt, while the circuit was designed, gave out within 0.41 mV of its final value at the ready edge. With rst_n tied high the macro is not protected: it releases the lines as soon as the reference runs, during the ramp, and out stays dead until the next wake (signoff/pending). Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
 
-A brown-out that stops the reference while en is high pulls bias_ok low, the sequencer returns to IDLE, ready falls, and the wake repeats once the reference runs. From its stopped state the reference restarts within 5.17 us at the worst corner (startup bench).
+A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.17 us at the worst corner (startup bench).
 
 ### Held lines
 
