@@ -13,9 +13,9 @@ vddd vddd 0 {vddd}
 
 * SEQUENCER LINES
 * Every input is low until 5 us, high until 10 us and low again, each from a
-* kit buffer on vddd as the sequencer drives it. The detector's line comes
-* from vdda's side and stands 30 mV under vdda when high, below ydet's lowest
-* level while the reference runs (21 mV under vdda).
+* kit buffer on vddd as the sequencer drives it. bias_ok comes from an
+* inverter on vdda in the reference, and its source here stands 30 mV under
+* vdda when high, a margin on that level.
 vlevel level 0 pwl(0 0 5u 0 5.002u {vddd} 10u {vddd} 10.002u 0)
 xbuf_bias level 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_2
 xbuf_track level 0 0 vddd vddd vcm_track sky130_fd_sc_hd__buf_2

@@ -72,11 +72,11 @@ cw_ota_restart ota_restart 0 0.5p
 cw_fvfp_restart fvfp_restart 0 0.5p
 cw_fvfn_restart fvfn_restart 0 0.5p
 cw_hold_restart hold_restart 0 0.5p
-.ic v(xdut_restart.nbias)=0 v(xdut_restart.pbias)={vdd} v(ok_restart)={vdd}
+.ic v(xdut_restart.nbias)=0 v(xdut_restart.pbias)={vdd} v(xdut_restart.ydet)={vdd}
 
 .control
 set num_threads=1
-save i(vm_edge) i(vm_fast) i(vm_slow) i(vm_restart) v(en_edge) v(vdda_fast) v(ok_edge)
+save i(vm_edge) i(vm_fast) i(vm_slow) i(vm_restart) v(en_edge) v(vdda_fast) v(vdda_slow) v(ok_edge) v(ok_fast) v(ok_slow) v(ok_restart)
 tran 10n 1.03m
 
 * FINAL CURRENTS
@@ -147,23 +147,34 @@ foreach ramp fast slow
   end
 end
 
-* DETECTOR LEVEL
-* ydet is also bias_ok's input, so its drop under vdda while running and its
-* rise to 90% of that level after the enable edge are printed.
-meas tran ydet_final avg v(ok_edge) from=125u to=130u
-let ydet_drop_mv = (vdd_final - ydet_final) * 1e3
-let ydet_90 = 0.9 * ydet_final
-let ydet_at = -1
-if final_edge > least_current
-  meas tran ydet_at when v(ok_edge)=ydet_90 rise=1 from=10u
-end
-if (ydet_at > edge_at) & (edge_at > 0)
-  let ydet_rise_us = (ydet_at - edge_at) * 1e6
-  echo "ydet_rise_us = $&ydet_rise_us"
+* BIAS_OK
+* bias_ok's rise after the enable edge, after the end of the 100 us ramp (the ramp guard's wait), and the
+* supply at its rise on the 1 ms ramp, which is too slow to trip the guard.
+let ok_mid = vdd_final / 2
+let ok_edge_at = -1
+let ok_fast_at = -1
+let ok_slow_at = -1
+meas tran ok_edge_at when v(ok_edge)=ok_mid rise=last from=10u
+meas tran ok_fast_at when v(ok_fast)=ok_mid rise=last
+meas tran ok_slow_at when v(ok_slow)=ok_mid rise=last
+if (ok_edge_at > edge_at) & (edge_at > 0)
+  let bias_ok_us = (ok_edge_at - edge_at) * 1e6
+  echo "bias_ok_us = $&bias_ok_us"
 else
-  echo "ydet_rise_us = none"
+  echo "bias_ok_us = none"
 end
-echo "ydet_drop_mv = $&ydet_drop_mv"
+if ok_fast_at > 0
+  let ramp_guard_us = (ok_fast_at - 100u) * 1e6
+  echo "ramp_guard_us = $&ramp_guard_us"
+else
+  echo "ramp_guard_us = none"
+end
+if ok_slow_at > 0
+  meas tran slow_ramp_ok_v find v(vdda_slow) at=ok_slow_at
+  echo "slow_ramp_ok_v = $&slow_ramp_ok_v"
+else
+  echo "slow_ramp_ok_v = none"
+end
 
 * FROM THE STOPPED STATE
 let settle_restart = -1

@@ -1,6 +1,6 @@
 * visnel_bias
 
-.subckt visnel_bias vdda vssa en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn ydet
+.subckt visnel_bias vdda vssa en vcm_track vcm_hold ib_ota ib_fvfp ib_fvfn bias_ok
 
 * ENABLE LOGIC
 xinv_en_p en_b en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -41,6 +41,35 @@ xsinken sink_3 en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.14
 * SLEEP CLAMPS
 xclp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every PMOS gate to vdda
 xcln nbias en_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every NMOS gate to vssa
+
+* SUPPLY RAMP GUARD
+* The held levels follow vdda (vcm by about 21 mV/V), so bias_ok waits until a supply ramp has ended. While
+* vdda rises, Cr's current into the diode xsense is mirrored onto steady against the weak pull-up from pbias.
+* Once vdda stops, the diode current decays as n UT Cr / t, and steady rises a few us later. A stopped
+* reference gives no pull-up, so steady stays low. The keeper latches steady once bias_ok is high, so ripple
+* on a settled vdda never drops bias_ok, and ydet falling (reference stopped) or sleep clears it.
+xcr_a sense vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ Cr as four units, 2.05 pF
+xcr_b sense vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched unit
+xcr_c sense vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched unit
+xcr_d sense vdda sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ matched unit
+xsense sense sense vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, small gate for a fast decay
+xmirror steady sense vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=2 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three units, so a third of the pull-up trips it
+xsteady_a steady pbias steady_1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ four in series, a weak copy of xm4
+xsteady_b steady_1 pbias steady_2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
+xsteady_c steady_2 pbias steady_3 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
+xsteady_d steady_3 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
+xkeep steady bias_ok_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ microamps, far over the mirror at any ripple
+xsteady_rst steady en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears steady in sleep
+
+* BIAS_OK
+* bias_ok is ydet and steady. Every gate is l = 1, as in the enable buffers, since ydet sits up to 21 mV
+* under vdda and steady moves slowly.
+xnand_p1 bias_ok_b ydet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 3.5 fF on ydet against its 0.2 pF
+xnand_p2 bias_ok_b steady vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, so the pull-up charges steady quickly
+xnand_n1 bias_ok_b ydet nand_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l = 1
+xnand_n2 nand_1 steady vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l = 1
+xout_p bias_ok bias_ok_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 60 fF of route and the bias_ok buffer
+xout_n bias_ok bias_ok_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width for a similar fall time
 
 * OUTPUT MIRRORS
 xota ib_ota nbias vssa vssa sky130_fd_pr__nfet_01v8 w=12 l=3 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ four units, 2.5 uA

@@ -8,8 +8,8 @@ from visnel.poweron_bench import (PowerOnError, case_file, judge_case, phase_flo
 NETLIST = """\
 .subckt visnel_seq clk rst_n en bias_ok en_bias vcm_track en_amp fb_short ready vddd vssa
 xcell7 gated_clk d7 en_bias vssa vssa vddd vddd en_amp sky130_fd_sc_hd__dfrtp_1
-xcell8 gated_clk d8 en_bias vssa vssa vddd vddd released sky130_fd_sc_hd__dfrtp_1
-xcell9 gated_clk d9 en_bias vssa vssa vddd vddd ready sky130_fd_sc_hd__dfrtp_1
+xcell8 gated_clk d8 en_bias vssa vssa vddd vddd phase_1 sky130_fd_sc_hd__dfrtp_1
+xcell9 gated_clk d9 en_bias vssa vssa vddd vddd phase_2 sky130_fd_sc_hd__dfrtp_1
 xcell10 gated_clk en en_bias vssa vssa vddd vddd en_sync_0 sky130_fd_sc_hd__dfrtp_1
 .ends visnel_seq
 """
@@ -35,12 +35,12 @@ def waves_text(ready_times, out_at_ready, final=0.85, end=300e-6, step=1e-6):
 
 # FORCED READY
 def test_phase_flops_by_net():
-    assert phase_flops(NETLIST) == {"en_amp": "xcell7", "released": "xcell8", "ready": "xcell9"}
+    assert phase_flops(NETLIST) == {"en_amp": "xcell7", "phase_1": "xcell8", "phase_2": "xcell9"}
 
 
 def test_missing_phase_flop_fails():
-    with pytest.raises(PowerOnError, match="released"):
-        phase_flops(NETLIST.replace(" released sky130", " other sky130"))
+    with pytest.raises(PowerOnError, match="phase_1"):
+        phase_flops(NETLIST.replace(" phase_1 sky130", " other sky130"))
 
 
 def test_forced_case_holds_slave_high_and_master_low():

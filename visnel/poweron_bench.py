@@ -20,15 +20,15 @@ SEQUENCER = ROOT / "build" / "seq" / "visnel_seq.spice"
 WAVES = "poweron_wave.txt"
 
 # Each case's rst_n source and the bench clock's power-on window. With rst_n
-# tied high the clock runs 340 cycles from 30 us, before the flip-flops work
-# at about 0.7 V of vddd, to 115 us, 15 us past the end of the ramp and past
-# the last ready edge of a wake released at the settled supply. With rst_n
-# released late it runs from 5 us before that release for 100 cycles.
+# tied high the clock runs 400 cycles from 30 us, before the flip-flops work
+# at about 0.7 V of vddd, to 130 us, past the ramp guard's wait of 6 to 8 us
+# after the ramp and the wake that follows it. With rst_n released late it
+# runs from 5 us before that release for 100 cycles.
 CASES = {
     "late": {"rst": "pwl(0 0 {100u * 1.7 / vdd + 10u} 0 {100u * 1.7 / vdd + 10.005u} {vddd})",
              "clock_start": "{100u * 1.7 / vdd + 5u}", "cycles": 100, "force": False},
-    "high": {"rst": "{vddd}", "clock_start": "30u", "cycles": 340, "force": False},
-    "ready": {"rst": "{vddd}", "clock_start": "30u", "cycles": 340, "force": True},
+    "high": {"rst": "{vddd}", "clock_start": "30u", "cycles": 400, "force": False},
+    "ready": {"rst": "{vddd}", "clock_start": "30u", "cycles": 400, "force": True},
 }
 # en falls at 230 us and wakes the macro again at 240 us, and the final value
 # is the average of out over the last 10 us of that wake.
@@ -36,8 +36,9 @@ SLEEP_S = 230e-6
 FINAL_WINDOW_S = 10e-6
 LEAST_AFTER_READY_S = 100e-6
 
-# The phase register's flip-flops, by the net that each drives
-PHASE_NETS = ("en_amp", "released", "ready")
+# The phase register's flip-flops, by the net that each drives (bit 0 is
+# en_amp itself)
+PHASE_NETS = ("en_amp", "phase_1", "phase_2")
 FLOP = re.compile(r"^(xcell\d+)\s.*\s(\S+)\s+(sky130_fd_sc_hd__dfrtp_\d+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid|.*\bmeas\w* .*\bfailed\b)",
                         re.IGNORECASE)
