@@ -3,8 +3,13 @@ Visnel power-on: both supplies ramp from 0 with en high, in the case that powero
 .include poweron_case.spice
 
 * The kit's flip-flops lose state between coarse time points at the default
-* tolerances, as in the wake and pulse decks.
-.option reltol=1e-4 trtol=1 klu
+* tolerances, as in the wake and pulse decks. bypass skips a device whose
+* terminal voltages have not moved beyond those tolerances. Without it the
+* detector sink's long stacks take about 30 Newton iterations a time point at
+* low supply, and a case takes hours. In segments of the high and late cases
+* at tt it kept the sequencer's sequence of states, and moved edges by up to
+* 12.8 ns only while vddd was 0.6 to 0.73 V.
+.option reltol=1e-4 trtol=1 klu bypass=1
 
 * SUPPLIES
 * Both rise from 0 to their corner's level in 100 us.

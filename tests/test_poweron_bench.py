@@ -120,3 +120,16 @@ def test_report_prints_none_without_ready(capsys):
     printed = capsys.readouterr().out
     assert "distance_mv = 4\n" in printed
     assert "ready_us = 60\n" in printed
+
+
+# CLOCK
+def test_high_case_clocks_the_ramp_slowly_and_the_settled_supply_at_4_mhz():
+    lines = case_file("high", phase_flops(NETLIST)).splitlines()
+    clocks = [line for line in lines if line.startswith("vclk")]
+    assert clocks == ["vclk_0 clk_power_on clk_burst_1 pulse(0 {vddd} 30u 5n 5n 495n 1u 70)",
+                      "vclk_1 clk_burst_1 0 pulse(0 {vddd} 100u 5n 5n 120n 250n 120)"]
+
+
+def test_late_case_has_one_burst_to_ground():
+    clocks = [line for line in case_file("late", phase_flops(NETLIST)).splitlines() if line.startswith("vclk")]
+    assert clocks == ["vclk_0 clk_power_on 0 pulse(0 {vddd} {100u * 1.7 / vdd + 5u} 5n 5n 120n 250n 100)"]

@@ -22,10 +22,10 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 
 | block | file | what it holds |
 |---|---|---|
-| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, a start-up whose detector (ydet) a weak sink pulls down whenever the reference current falls, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking, all boost switches NMOS |
+| bias | spice/visnel_bias.spice | weak-inversion beta multiplier with res_high_po, a start-up whose detector (ydet) a weak sink pulls down whenever the reference current falls, a supply ramp guard that holds bias_ok low while vdda rises, vcm = 2 I0 R2 sampled on 22 pF with a 10x boost branch, three 2.5 uA outputs, boosts of 10 and 5 uA into the follower's reference lines while tracking, all boost switches NMOS |
 | OTA | spice/visnel_ota.spice | two-stage Miller, pfet_01v8 pair of 320 um^2 a side on a 50 uA tail, nfet_01v8 mirror of W/L = 24/12, 6.4 pF Cc with 6.2 kOhm nulling resistor, tail and load gates on a held line (ib_hold, 2 pF) tracked in the reset phase and clamped off in sleep |
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
-| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), and one on vddd that brings the detector's state to the sequencer as bias_ok, all of l = 1 devices so that they draw no static current when vddd is above or below vdda |
+| enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), and one on vddd that brings the reference's bias_ok to the sequencer, all of l = 1 devices so that they draw no static current when vddd is above or below vdda |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, a half-size dummy switch on the cascode line, boost diodes beside the reference diodes |
 | sequencer | rtl/visnel_seq.sv | two-flop synchronisers for en and bias_ok, 5-bit counter, phase register whose bits are the flags, clock gate that also runs in READY while bias_ok is low, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
@@ -72,7 +72,7 @@ signoff/visnel.toml is a configuration of kind models, and signoff marks every r
 
 The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.15 us and a restart of 2.29 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 35 short pulses as misses (19 on the RTL, 16 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge. The power-on benches are the longest runs of the sign-off, and their figures in this run had not been read when this table was written, so their cells say so. A power-on run at tt while the circuit was designed gave 0.41 mV with rst_n released late and a dead output with rst_n tied high. With those two rows and review_q4_short_pulses on the pending list, the expected verdict is SIGNOFF OPEN.
 
-Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, 18 of 23 corners run on 2026-12-26) meet every binding row, and the stretch noise row is missed at four hot crossings with slow NMOS devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
+Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, all 23 corners, runs of 2026-12-26) meet every binding row, and the stretch noise row is missed at six hot crossings with slow NMOS or fs devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
 
 ## Quiet enables
 
@@ -92,7 +92,9 @@ The wake bench runs three wakes in one transient. The first starts from discharg
 
 A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.17 us at the worst corner.
 
-The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. bias_ok says that the reference runs, not that vdda has reached its range, so it does not hold off a release while the supply is still ramping.
+The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. ready itself is gated by bias_ok and both synchroniser stages, so it falls as soon as the reference stops, whatever state the flip-flops hold.
+
+The held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release while the supply still rises leaves out off once it settles. bias_ok is therefore the detector AND a supply ramp guard. A 2.05 pF MIM capacitor from vdda feeds a diode-connected NMOS, which is mirrored three times onto a node pulled up by a weak copy of the reference current. While vdda rises faster than about 6 mV/us the mirror holds that node low. Once vdda stops, the diode's current decays as n UT C / t and bias_ok rises 6.1 us after the end of the 100 us ramp at tt (4.7 us at fast_hot, 6.8 us at slow_cold, startup bench on the schematic bias block). A keeper latches the node once bias_ok is high, so ripple on a settled supply never drops it, and the detector's fall or sleep clears it. At the enable edge with the supply settled nothing holds bias_ok, which rises 0.89 us after en at tt and 1.13 us at slow_cold, long before the sequencer reads it. A ramp of 1 ms is too slow for the guard, and bias_ok then rises with the detector, at vdda of 0.98 to 1.15 V.
 
 The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. With rst_n tied high the sequencer releases the lines as soon as the reference runs, at vdda near 1.1 V during the ramp, while the PMOS reference lines are still starved, and out stays dead (about -0.01 V at tt against 0.85 V after an ordinary wake, power-on bench at tt while the circuit was designed). With the phase flip-flops in READY, ready rises with vddd before any line is tracked. The held levels also follow vdda by about 24 mV/V at out, chiefly vcm through the channel-length modulation of its mirror, so even a release once the lines can reach their levels leaves out off by more than 3 mV until the next wake. Those two rows are not met and stand in signoff/pending, and doc/failures.md records the attempts. The datasheet's rule, rst_n low until both supplies are in range, is met.
 
@@ -158,7 +160,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make block BENCH=ota_loop CORNER=tt | one block characterisation deck | seconds to a minute |
 | make gmid | the gm/ID tables that the first-cut sizes come from, in build/gmid | about a minute |
 | make follower-margin | the loop bench at fs, 1.95 V, 85 C with low R and C, 10 mismatch samples | about 1.5 minutes |
-| make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | 72 minutes for 18 corners on 4 cores, beside other runs (2026-12-26) |
+| make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | 72 minutes for 18 corners on 4 cores, and 22 minutes for the other 5 on 3 cores, beside other runs (2026-12-26) |
 | make integrator | linearity and output range, overload and recovery, held-line droop and the sequencer's pin loads for the datasheet, never run by CI | about 2 minutes |
 
 The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, 340 cycles, and are the longest runs of the sign-off.

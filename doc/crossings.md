@@ -26,8 +26,13 @@ We run them by hand with `make crossings` (benches/crossings.toml), never in CI.
 | sf_cold_vdda_low_vddd_high | sf | 1.7 | 1.95 | -20 | low |
 | sf_cold_vdda_high_vddd_low | sf | 1.95 | 1.7 | -20 | high |
 | sf_hot_vdda_low_vddd_high | sf | 1.7 | 1.95 | 85 | low |
+| sf_hot_vdda_high_vddd_low | sf | 1.95 | 1.7 | 85 | high |
+| fs_cold_vdda_low_vddd_high | fs | 1.7 | 1.95 | -20 | low |
+| fs_cold_vdda_high_vddd_low | fs | 1.95 | 1.7 | -20 | high |
+| fs_hot_vdda_low_vddd_high | fs | 1.7 | 1.95 | 85 | low |
+| fs_hot_vdda_high_vddd_low | fs | 1.95 | 1.7 | 85 | high |
 
-The run of 2026-12-26 (4 cores a corner, from 06:31 to 07:43 UTC, beside other simulations) finished these 18 corners. It was stopped before sf_hot_vdda_high_vddd_low and the four fs corners of benches/crossings.toml (fs at 1.7 and 1.95 V of vdda with vddd at the other end, at -20 and 85 C), so those five have no figures here.
+The small-signal benches come from two runs of 2026-12-26. The first (4 cores a corner, 06:31 to 07:43 UTC) covered the first 18 corners and was stopped before the last five. The second (3 cores a corner, 12:58 to 13:20 UTC) ran every bench at those five, with the bias block's supply ramp guard in place. The guard adds only gates and a 2 pF capacitor from vdda to a diode, which the small-signal benches see as load on pbias and ydet. The startup bench ran again at all 23 corners with the guard (13:20 to 14:05 UTC), and its figures below are from that run.
 
 ## Worst figure of each row
 
@@ -37,13 +42,13 @@ The run of 2026-12-26 (4 cores a corner, from 06:31 to 07:43 UTC, beside other s
 | -3 dB bandwidth | at least 100 kHz | 201.0 kHz | ff_hot_high_rc |
 | peaking | at most 1 dB | 0.0 dB | every crossing |
 | input noise, 100 Hz to 100 kHz | at most 250 pA | 171.6 pA | ss_hot_low_rc, ss_hot_vdda_low_vddd_high |
-| input noise, stretch | at most 170 pA | 171.6 pA, missed | ss_hot_low_rc, ss_hot_vdda_low_vddd_high (also 171.2 pA at ss_hot_vdda_high_vddd_low and 170.5 pA at sf_hot_vdda_low_vddd_high) |
+| input noise, stretch | at most 170 pA | 171.6 pA, missed | ss_hot_low_rc, ss_hot_vdda_low_vddd_high (also 171.2 pA at ss_hot_vdda_high_vddd_low, 170.6 pA at fs_hot_vdda_low_vddd_high, 170.5 pA at sf_hot_vdda_low_vddd_high and 170.2 pA at fs_hot_vdda_high_vddd_low) |
 | vdda to out at 1 kHz | at most -40 dB | -54.2 dB | sf_cold_vdda_low_vddd_high |
 | vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -54.0 dB | sf_cold_vdda_low_vddd_high, sample 6 |
 | vdda to out at 1 MHz | at most -20 dB | -50.4 dB | sf_hot_vdda_low_vddd_high |
-| saturation margin, 10 mismatch samples | at least 0 mV | 110.1 mV | ff_cold, sample 4 |
+| saturation margin, 10 mismatch samples | at least 0 mV | 40.4 mV | fs_hot_vdda_high_vddd_low |
 | transimpedance loop phase margin | at least 45 deg | 80.4 deg | sf_cold_vdda_low_vddd_high |
-| follower loop phase margin | at least 45 deg | 52.5 deg | ff_cold_vdda_low_vddd_high |
+| follower loop phase margin | at least 45 deg | 51.5 deg | fs_hot_vdda_low_vddd_high |
 | reference start-up from the enable edge | at most 10 us | 1.47 us | sf_cold_vdda_high_vddd_low |
 
-Every binding row is met at every crossing that ran. The stretch noise row is missed at the hot crossings with slow NMOS devices and low passives, by up to 1.6 pA, and stands in signoff/pending. The benches also print figures that no locked row reads here: the restart from the stopped reference takes at most 4.66 us (ss_hot_low_rc), and vddd reaches out at -94.0 dB or less at 1.2 MHz (ff_cold) and -205.7 dB or less at 1 kHz. Every operating point is the running reference, including ff at 85 C with vdda at 1.95 V and vddd at 1.7 V, where the reference's stopped state used to be found.
+Every binding row is met at every crossing. The stretch noise row is missed at the hot crossings with slow NMOS devices and low passives, and at fs with 85 C, by up to 1.6 pA, and stands in signoff/pending. The benches also print figures that no locked row reads here: the restart from the stopped reference takes at most 4.82 us (ss_hot_low_rc), bias_ok rises at most 0.99 us after en, the ramp guard holds bias_ok low for 3.4 to 10.0 us after the end of the 100 us ramp (longest at sf_hot_vdda_high_vddd_low), and on the 1 ms ramp, too slow for the guard, bias_ok rises at vdda of 0.92 to 1.22 V. vddd reaches out at -94.0 dB or less at 1.2 MHz (ff_cold) and -205.7 dB or less at 1 kHz. Every operating point is the running reference, including ff at 85 C with vdda at 1.95 V and vddd at 1.7 V, where the reference's stopped state used to be found.

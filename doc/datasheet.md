@@ -44,7 +44,7 @@ The photodiode's cathode drives iin, and the two-stage Miller OTA holds it at vc
 | load on out | the ADC's sampling switch and 2 pF |
 | clock | 4 MHz at most, running while en is high |
 
-The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (doc/crossings.md, 18 of the 23 corners of benches/crossings.toml run on 2026-12-26) meet every binding row. The stretch noise row is missed at four hot crossings with slow NMOS devices and low passives, by up to 1.6 pA.
+The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The crossings of these ranges (doc/crossings.md, all 23 corners of benches/crossings.toml, runs of 2026-12-26) meet every binding row. The stretch noise row is missed at six hot crossings with slow NMOS or fs devices and low passives, by up to 1.6 pA.
 
 ## Wake sequence
 
@@ -55,7 +55,7 @@ The corners of sign-off are tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, h
 | settle | 12 | vcm_track and fb_short low: every line is held, every boost is off, and out moves to its level with tau = Rf Cf of 0.6 us |
 | ready | | ready high, and the sequencer stops its own clock while bias_ok stays high |
 
-en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. bias_ok, the reference's start-up detector brought to vddd, is high within about 1.1 us of en at slow_cold, long before the reset phase ends, so it does not lengthen an ordinary wake. If the reference stops in the settle phase or after ready, the sequencer returns to the start, ready falls, and the wake repeats. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.78 to 7.98 us after the enable edge, so a sample taken after ready has settled. 1 us after the release, every held line is within 1.01 mV of its level in the amplify phase (wake bench, both enable phases, worst vcm_hold at fast_hot). out is not valid before ready. When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the clamps turn every held branch off. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
+en_bias and vcm_track follow en through gates alone, since the reference needs no clock, and every later step counts clocks from the synchronised request. bias_ok, the reference's start-up detector and supply ramp guard brought to vddd, is high 0.89 us after en at tt and 1.13 us at slow_cold (startup bench, schematic bias block, 2026-12-26), long before the reset phase ends, so it does not lengthen an ordinary wake. If the reference stops in the settle phase or after ready, the sequencer returns to the start, ready falls, and the wake repeats. The output is within 3 mV of its final value 6.84 us after the enable edge at tt and 7.34 us at slow_cold, the worst of three wakes (from discharged holds with the enable edge just before a clock edge, after 1.25 ms and after 10 ms of sleep with it just after one). ready rises 7.78 to 7.98 us after the enable edge, so a sample taken after ready has settled. 1 us after the release, every held line is within 1.01 mV of its level in the amplify phase (wake bench, both enable phases, worst vcm_hold at fast_hot). out is not valid before ready. When en falls, every enable falls at once and every flip-flop is cleared, fb_short closes so iin and tia_out sit together near ground, and the clamps turn every held branch off. The clock may then stop. The ambient photocurrent returns through vssa in sleep.
 
 The plot is the first wake of the wake bench at tt on the extracted core, whose enable edge comes just before a clock edge (`make wake-plot`, 2026-12-26, drawn by scripts/plot_wake.py from the tt run of the clean-clone sign-off).
 
@@ -159,7 +159,7 @@ Nothing saturates at twice full scale. tia_out reaches about 0.9 V at 6 uA, and 
 
 | row | stretch | worst, corner | status |
 |---|---|---|---|
-| input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at four hot crossings with slow NMOS devices and low R and C, by up to 1.6 pA (doc/crossings.md) |
+| input noise | at most 170 pA | 169.1, fast_hot | met, by 0.9 pA; missed at six hot crossings, by up to 1.6 pA (doc/crossings.md) |
 | wake | at most 10 us | 7.34, slow_cold | met, by 2.66 us |
 
 ## Untrimmed errors
