@@ -90,13 +90,13 @@ The wake bench runs three wakes in one transient. The first starts from discharg
 
 ## Start-up and power-on
 
-A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.17 us at the worst corner.
+A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.39 us at the worst corner (startup bench on the schematic bias block, 2026-12-26).
 
 The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. ready itself is gated by bias_ok and both synchroniser stages, so it falls as soon as the reference stops, whatever state the flip-flops hold.
 
 The held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release while the supply still rises leaves out off once it settles. bias_ok is therefore the detector AND a supply ramp guard. A 2.05 pF MIM capacitor from vdda feeds a diode-connected NMOS, which is mirrored three times onto a node pulled up by a weak copy of the reference current. While vdda rises faster than about 6 mV/us the mirror holds that node low. Once vdda stops, the diode's current decays as n UT C / t and bias_ok rises 6.1 us after the end of the 100 us ramp at tt (4.7 us at fast_hot, 6.8 us at slow_cold, startup bench on the schematic bias block). A keeper latches the node once bias_ok is high, so ripple on a settled supply never drops it, and the detector's fall or sleep clears it. At the enable edge with the supply settled nothing holds bias_ok, which rises 0.89 us after en at tt and 1.13 us at slow_cold, long before the sequencer reads it. A ramp of 1 ms is too slow for the guard, and bias_ok then rises with the detector, at vdda of 0.98 to 1.15 V.
 
-The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. With rst_n tied high the sequencer releases the lines as soon as the reference runs, at vdda near 1.1 V during the ramp, while the PMOS reference lines are still starved, and out stays dead (about -0.01 V at tt against 0.85 V after an ordinary wake, power-on bench at tt while the circuit was designed). With the phase flip-flops in READY, ready rises with vddd before any line is tracked. The held levels also follow vdda by about 24 mV/V at out, chiefly vcm through the channel-length modulation of its mirror, so even a release once the lines can reach their levels leaves out off by more than 3 mV until the next wake. Those two rows are not met and stand in signoff/pending, and doc/failures.md records the attempts. The datasheet's rule, rst_n low until both supplies are in range, is met.
+The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. Without the guard, the sequencer released the lines as soon as the reference ran, at vdda near 1.1 V, and out stayed dead. With it, ready rises once, after the ramp, but at tt out was still 4.29 mV from its final value there with the flip-flops held in READY, because the lines are released about 6 us after the ramp while they still settle from it (power-on bench, 2026-12-26). With rst_n released as the datasheet requires, out was 0.34 mV off in the same run. The two rows with rst_n tied high stand in signoff/pending after three attempts, which doc/failures.md records, and the clean-clone sign-off run gives each case at the three corners.
 
 ## Drawn core
 
@@ -163,7 +163,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | 72 minutes for 18 corners on 4 cores, and 22 minutes for the other 5 on 3 cores, beside other runs (2026-12-26) |
 | make integrator | linearity and output range, overload and recovery, held-line droop and the sequencer's pin loads for the datasheet, never run by CI | about 2 minutes |
 
-The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, 340 cycles, and are the longest runs of the sign-off.
+The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, at 1 MHz until the ramp ends and at 4 MHz from then to 130 us (190 cycles), and are the longest runs of the sign-off, so they come first in its configuration. Their deck sets ngspice's bypass, without which the detector sink's long stacks take about 30 Newton iterations a time point at low supply (doc/failures.md).
 
 ## Layout of the repository
 

@@ -126,9 +126,9 @@ which gives 4.78 to 4.99 us and 7.78 to 7.98 us at 4 MHz (wake bench). The held 
 
 en is asynchronous. A request must stay high for 32 clocks, until ready, for a valid output, and the output is valid until en falls. A request that ends earlier leaves no state behind, since en low clears every flip-flop at once. The sequencer testbench wakes the macro again after lows of 2 clocks. If en falls less than a clock after the edge that raises en_amp or ready or releases the feedback node, that line pulses for less than a clock before the sleep (review_q4_short_pulses in signoff/pending).
 
-rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt, while the circuit was designed, gave out within 0.41 mV of its final value at the ready edge. With rst_n tied high the macro is not protected: it releases the lines as soon as the reference runs, during the ramp, and out stays dead until the next wake (signoff/pending). Only ramps of both supplies together, in 100 us, were simulated, so no other supply order is characterised.
+rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt gave out within 0.34 mV of its final value at the ready edge (power-on bench, 2026-12-26). With rst_n tied high, a supply ramp guard in the reference holds bias_ok low while vdda rises faster than about 6 mV/us and for 4.7 to 6.8 us after it stops, so the sequencer waits in its reset phase and ready rises once, after the ramp. out is then still 4.29 mV from its final value at tt, so that case is not within 3 mV (signoff/pending). Ramps slower than about 6 mV/us do not trip the guard, and bias_ok then rises with the reference, at vdda of 0.92 to 1.22 V on a 1 ms ramp. Only ramps of both supplies together were simulated, so no other supply order is characterised.
 
-A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.17 us at the worst corner (startup bench).
+A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.39 us at the worst corner (startup bench on the schematic bias block, 2026-12-26).
 
 ### Held lines
 

@@ -51,6 +51,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **A supply qualifier on bias_ok (attempt 2, not adopted).** bias_ok was held low until a replica of the follower's PMOS diode line, at about twelve times its current density, had its current source out of triode, which needs about 1.5 V of vdda at every corner. An ordinary wake at slow_cold was unchanged (7.34 us, held lines within 0.85 mV, wake bench on a copy). Its power-on run at tt with rst_n tied high had not finished after 90 minutes on a loaded machine and was stopped, so it gave no figure. With the held levels following vdda by about 24 mV/V, a release at 1.5 V would still leave out about 7 mV off at tt once vdda reaches 1.8 V, so the qualifier alone could not meet the 3 mV rows.
 
+- **A supply ramp guard on bias_ok (attempt 3).** bias_ok is now the detector AND a guard node that a 2.05 pF MIM capacitor from vdda, a diode-connected NMOS and a 1:3 mirror hold low while vdda rises faster than about 6 mV/us, against a weak copy of the reference current. It rises 4.7 to 6.8 us after the end of the 100 us ramp at the three corners (3.4 to 10.0 us at the crossings), and 0.7 to 1.1 us after en with the supply settled, so an ordinary wake is unchanged (7.34 us and 0.846 mV of held-line error at slow_cold, wake bench, 2026-12-26). A keeper latches the node once bias_ok is high, because without it a vdda ripple of about 1 mV at 1 MHz would pull bias_ok down and restart the wake. ready is also gated by bias_ok and both synchroniser stages, so flip-flops that come up in READY cannot raise it over a stopped reference. With rst_n released late the power-on gave out 0.34 mV from its final value at ready at tt (power-on bench, bypass on, schematic bias block). With the phase flip-flops held in READY and rst_n high, ready rose once, at 109.8 us, and out was 4.29 mV from its final value there (same run date, 4 MHz through the ramp), so the row is still missed. Cause: the guard releases the lines about 6 us after the ramp at tt, while they still settle from it, and the late case releases them 5 us later. The next step is a longer wait, for example a 1:6 guard mirror, which doubles it. A 1 ms ramp is too slow for the guard, so the datasheet's rst_n rule still stands for slow supplies.
+
 ## Sequencer
 
 - **Skipped counts at transistor level.** The gate netlist, simulated with the kit's cell netlists at ngspice's default tolerances, changed flip-flop outputs between coarse time points and skipped states. Tightening reltol or trtol alone did not cure it. The whole-circuit decks set reltol=1e-4 and trtol=1 together, after which the transistor-level run follows the RTL edge for edge. The same gate netlist passes the sequencer testbench in Icarus.
@@ -79,6 +81,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Held-line droop read 1.24 mV in 10 ms at tt.** The droop deck's held nodes leaked through ngspice's default gmin of 1e-12 S, far more than the junctions leak below fast_hot. The deck sets gmin to 1e-15 S, and 1e-18 S gave the same drift within 5% at tt and fast_hot.
 - **An overload of 30 uA pulled tia_out below ground at slow_cold.** The bench photodiode is a source with a capacitor and has no junction, so iin fell to -1.7 V and the reset switch conducted with its source below ground. A real photodiode clamps iin near -0.5 V, so the overload deck stops at twice full scale (6 uA).
 - **Headroom copies of the OTA out of date.** The headroom bench reads the extracted OTA through kit copies of its devices, and the mirror's copies were still W/L = 12/12 after the OTA's mirror went to 24/12, so the bench read a device that no longer existed. The copies were resized, and a test now compares each copy with its device in the OTA's netlist.
+
+- **The power-on benches did not finish in CI's two hours.** Each case at tt had run for more than 100 minutes when CI was stopped at 7200 s, and a case of the high supply at tt timed out at 120 minutes on its own. Two causes were found by profiling segments of the deck at tt. The detector sink's stacks of l = 20 devices, with en_bias low or weak during the ramp, swung their inner nodes to about 3.4 V at 1 V of vdda in the model and took about 30 Newton iterations a time point (9,517 iterations for the bias block's ramp against 327 without the stacks). Every cycle of the bench clock also costs 155 to 240 time points of the whole circuit. The deck now sets bypass, which took the high case's first 47 us from 271 s to 73 s on the circuit before the ramp guard, with the same sequence of states (edges moved by up to 12.8 ns only at vddd of 0.6 to 0.73 V). With rst_n tied high the ramp is clocked at 1 MHz and the settled supply at 4 MHz (190 cycles in place of 400), and those two cases come first in the configuration. The late case at tt then took 33 minutes of CPU on a loaded machine (4 to 8 runs at once).
 
 - **The slow-ramp start-up printed 0 us at every corner.** The time counted from the end of the 100 us ramp and a negative time was clamped to zero. It now counts from vdda crossing 1.7 V, and a 1 ms ramp runs beside the 100 us one. The reference is within 5% before that crossing at every corner, 12.9 us before it on the 100 us ramp and 113.5 us on the 1 ms ramp at tt, and 3.6 us and 19.0 us at the least, both with 1.95 V and -20 C (startup bench, schematic). signoff fails a negative figure under a lone max, so start_us prints 0 there and lead_us prints the lead.
 
