@@ -121,6 +121,16 @@ crossings: seq layout
 	cat build/crossings/table.md; \
 	exit $$status
 
+# POWER-ON BENCHES at the three corners, run by hand and never by CI
+.PHONY: poweron
+poweron: seq layout
+	status=0; \
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim benches/poweron.toml poweron_high poweron_ready poweron_late --corner $$corner -j 3 \
+			--out build/poweron/$$corner || status=1; \
+	done; \
+	exit $$status
+
 # FOLLOWER MARGIN at its worst probed corner, run by hand and never by CI
 follower-margin: seq layout
 	signoff sim benches/follower_margin.toml loop -j 2 --out build/follower_margin

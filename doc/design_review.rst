@@ -425,13 +425,20 @@ with visnel_tia extracted, unless another run is named.
        0.70 V (tt), and ready rose over an output near -0.05 V with the
        clock gated off, so nothing repeated the wake.
      - serious
-     - The start-up detector's state is buffered onto vddd as bias_ok. Its
-       synchronised copy gates the step from RESET to SETTLE, and its loss
-       in SETTLE or READY returns the phase to IDLE. The datasheet requires
-       rst_n low until both supplies are in range.
+     - The start-up detector's state, ANDed with a supply ramp guard that
+       holds it low while vdda rises and for 4.7 to 6.8 us after, is
+       buffered onto vddd as bias_ok. Its synchronised copy gates the step
+       from RESET to SETTLE, its loss in SETTLE or READY returns the phase to
+       IDLE, and ready is gated by it. The datasheet requires rst_n low until
+       both supplies are in range.
      - The power-on benches at every corner (poweron_rst_late,
-       poweron_rst_high, poweron_forced_ready, at most 3 mV). The datasheet's case is met. With rst_n tied high out stays dead, because the lines are released as soon as the reference runs, at vdda near 1.1 V, and the held levels follow vdda by about 24 mV/V at out. Both rows stand in signoff/pending with their attempts in doc/failures.md.
-       The sequencer testbench drives bias_ok in every phase.
+       poweron_rst_high, poweron_forced_ready, at most 3 mV). The
+       datasheet's case is met (0.34 mV at tt). With rst_n tied high, ready
+       now rises once, after the ramp, but out was still 4.29 mV from its
+       final value there at tt with the flip-flops held in READY, because the
+       lines are released while they settle from the ramp. Both rows stand in
+       signoff/pending with their three attempts in doc/failures.md. The
+       sequencer testbench drives bias_ok in every phase.
    * - Q3
      - The detector ydet was pulled down only while disabled, so the
        reference's stopped state was a DC solution while en was high, and

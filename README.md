@@ -27,7 +27,7 @@ The analog blocks are hand-written SPICE subcircuits, one a file in spice/, with
 | feedback | spice/visnel_feedback.spice | Rf of four 25 kOhm res_high_po segments, Cf of 5.9 pF on cap_mim_m3_1, reset path of an nfet_01v8 switch and 50 kOhm |
 | enable buffers | spice/visnel_levels.spice | one two-stage buffer on vdda for each sequencer line that reaches an analog gate (en_bias, vcm_track, en_amp, fb_short), and one on vddd that brings the reference's bias_ok to the sequencer, all of l = 1 devices so that they draw no static current when vddd is above or below vdda |
 | FVF | spice/visnel_fvf.spice | pfet_01v8_lvt M1 of 1000 um^2 in its own well, NMOS common-gate fold with a PMOS current-source load driving M2, held sink, load and cascode lines clamped off in sleep, a half-size dummy switch on the cascode line, boost diodes beside the reference diodes |
-| sequencer | rtl/visnel_seq.sv | two-flop synchronisers for en and bias_ok, 5-bit counter, phase register whose bits are the flags, clock gate that also runs in READY while bias_ok is low, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
+| sequencer | rtl/visnel_seq.sv | two-flop synchronisers for en and bias_ok, 5-bit counter, phase register whose bits are the flags, clock gate that also runs in READY while bias_ok is low, ready gated by bias_ok and both synchroniser stages, en as asynchronous clear, en_bias, vcm_track and fb_short gated by en without the synchroniser |
 | drawn core | spice/visnel_tia.spice, layout/visnel_tia.py | visnel_tia, the OTA with its feedback network, whose output ota_out and the feedback node tia_out are joined by a metal strap at the top level so the loop bench can break the loop |
 | top | spice/visnel.spice | visnel_core (enable buffers, bias, drawn core, follower and the estimated wire loads between blocks) and visnel (core and sequencer, joined by bias_ok besides the four enables) |
 

@@ -199,11 +199,11 @@ The transimpedance against frequency at 1 uA of ambient light and at the 3 uA fu
 | block | area (um^2) | source |
 |---|---|---|
 | visnel_tia, OTA with Rf, Cf and the reset path | 32,880 | drawn, lvs figure of `signoff run signoff/visnel_tia.toml` |
-| bias block with its 22 pF vcm hold capacitor, the follower's boost sources and the detector sink | about 47,000 | estimate, not drawn |
+| bias block with its 22 pF vcm hold capacitor, the follower's boost sources, the detector sink and the supply ramp guard (1,040 um^2 of devices, its 2.05 pF MIM capacitor chiefly) | about 51,000 | estimate, not drawn |
 | follower with its hold and compensation capacitors and boost diodes | about 59,000 | estimate, not drawn |
 | enable buffers, five lines | about 130 | estimate, not drawn |
 | sequencer | 2,232.56 (core 1,941.86, cells 885) | die of the stock OpenROAD flow's placed and routed block (`make seqflow`, 2026-12-26) |
-| whole macro | about 141,000 before top-level routing | sum of the above |
+| whole macro | about 145,000 before top-level routing | sum of the above |
 
 The estimates scale each block's gate, MIM and resistor area by the ratio that the drawn core reached (32,880 um^2 drawn over 8,890 um^2 of devices, 3.7).
 

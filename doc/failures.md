@@ -84,6 +84,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 - **The power-on benches did not finish in CI's two hours.** Each case at tt had run for more than 100 minutes when CI was stopped at 7200 s, and a case of the high supply at tt timed out at 120 minutes on its own. Two causes were found by profiling segments of the deck at tt. The detector sink's stacks of l = 20 devices, with en_bias low or weak during the ramp, swung their inner nodes to about 3.4 V at 1 V of vdda in the model and took about 30 Newton iterations a time point (9,517 iterations for the bias block's ramp against 327 without the stacks). Every cycle of the bench clock also costs 155 to 240 time points of the whole circuit. The deck now sets bypass, which took the high case's first 47 us from 271 s to 73 s on the circuit before the ramp guard, with the same sequence of states (edges moved by up to 12.8 ns only at vddd of 0.6 to 0.73 V). With rst_n tied high the ramp is clocked at 1 MHz and the settled supply at 4 MHz (190 cycles in place of 400), and those two cases come first in the configuration. The late case at tt then took 33 minutes of CPU on a loaded machine (4 to 8 runs at once).
 
+- **The power-on bench's final wake lost ready at slow_cold, and a second run of the same deck read another out (rst_n tied high, clean-clone sign-off run of 2026-12-26).** In the sign-off run out was 0.9825 V at the power-on's ready edge, 112.5 us, and the final wake reached ready at about 250 us, but ready fell about 5 us later, after the clock burst had ended, and out went to 0.617 V, the level of the reset phase, so the row read 364.5 mV. The same deck run again with every node saved kept ready and bias_ok high, and gave out 0.9637 V at the power-on's ready edge and 0.9673 V after the final wake, 3.5 mV apart. The cause is not settled. The time steps grow once the clock stops, the kit's flip-flops have lost state between coarse time points before, and bypass skips devices whose voltages move less than the tolerances, so a flip-flop losing its phase bit is the first suspect. Until it is found, a power-on figure of this bench is one run's and can differ by more than the 3 mV limit between runs, and the rows with rst_n tied high stay in signoff/pending.
+
 - **The slow-ramp start-up printed 0 us at every corner.** The time counted from the end of the 100 us ramp and a negative time was clamped to zero. It now counts from vdda crossing 1.7 V, and a 1 ms ramp runs beside the 100 us one. The reference is within 5% before that crossing at every corner, 12.9 us before it on the 100 us ramp and 113.5 us on the 1 ms ramp at tt, and 3.6 us and 19.0 us at the least, both with 1.95 V and -20 C (startup bench, schematic). signoff fails a negative figure under a lone max, so start_us prints 0 there and lead_us prints the lead.
 
 ## Noise model
