@@ -431,14 +431,16 @@ with visnel_tia extracted, unless another run is named.
        from RESET to SETTLE, its loss in SETTLE or READY returns the phase to
        IDLE, and ready is gated by it. The datasheet requires rst_n low until
        both supplies are in range.
-     - The power-on benches at every corner (poweron_rst_late,
-       poweron_rst_high, poweron_forced_ready, at most 3 mV). The
-       datasheet's case is met (0.34 mV at tt). With rst_n tied high, ready
-       now rises once, after the ramp, but out was still 4.29 mV from its
-       final value there at tt with the flip-flops held in READY, because the
-       lines are released while they settle from the ramp. Both rows stand in
-       signoff/pending with their three attempts in doc/failures.md. The
-       sequencer testbench drives bias_ok in every phase.
+     - The power-on benches (poweron_rst_late, poweron_rst_high,
+       poweron_forced_ready, at most 3 mV), now run by ``make poweron``
+       outside CI because each case takes 25 to 80 minutes a corner. In a
+       clean-clone run stopped after 85 minutes: 0.34 and 1.11 mV with rst_n
+       released late, 1.03 mV with rst_n tied high and 0.54 and 1.58 mV with
+       the flip-flops held in READY (tt, slow_cold). With rst_n tied high at
+       slow_cold the bench's final wake lost ready (364.5 mV) and a rerun read
+       3.5 mV. fast_hot did not finish. The rows stand in signoff/pending
+       with their three attempts in doc/failures.md. The sequencer testbench
+       drives bias_ok in every phase.
    * - Q3
      - The detector ydet was pulled down only while disabled, so the
        reference's stopped state was a DC solution while en was high, and
@@ -468,7 +470,7 @@ with visnel_tia extracted, unless another run is named.
      - The sequencer testbench flags every output pulse shorter than a
        clock, with en falling at six offsets after the edges of every phase.
        The pulses that en's own fall ends are listed as misses (short_pulses,
-       35 in the sign-off run, 19 on the RTL and 16 on the gate netlist) and stand in signoff/pending
+       36 in the sign-off run, 19 on the RTL and 17 on the gate netlist, the gate netlist's ready runts after a bias_ok low across an edge included) and stand in signoff/pending
        (review_q4_short_pulses); any other short pulse is a failure.
    * - Q5
      - The levels deck loaded vcm_track with 5.7 um^2 of gate, about 3 um^2

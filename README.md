@@ -51,26 +51,26 @@ signoff/visnel.toml is a configuration of kind models, and signoff marks every r
 | vddd to output at 1 kHz (dB) | psrr | project, at most -80 | -210.6 | -212.9 | -212.0 |
 | vddd to output at 1.2 MHz (dB) | psrr | project, at most -80 | -99.8 | -105.0 | -102.4 |
 | wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
-| held line 1 us after the release, against its level in the amplify phase, worst line and wake (mV) | wake | project, at most 2 | 0.865 | 0.846 | 1.012 |
+| held line 1 us after the release, against its level in the amplify phase, worst line and wake (mV) | wake | project, at most 2 | 0.864 | 0.846 | 1.012 |
 | active current (uA) | current | at most 150 at tt | 119.8 | | |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.9 |
+| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.5 |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
-| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 109.7 | |
+| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 113.5 | |
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |
 | follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 |
-| reference start-up from the enable edge (us) | startup | at most 10 | 1.25 | 1.56 | 1.06 |
-| reference restart from its stopped state (us) | startup | project, at most 10 | 3.97 | 5.17 | 3.02 |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.19 | 1.47 | 1.01 |
+| reference restart from its stopped state (us) | startup | project, at most 10 | 4.13 | 5.39 | 3.14 |
 | enable and bias_ok buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.027 | 0.026 | 0.052 |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late | project, at most 3 | not read | not read | not read |
-| power-on, rst_n tied high, out at ready (mV) | poweron_high | project, at most 3 | not read | not read | not read |
-| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready | project, at most 3 | not read | not read | not read |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late, not in CI | project, at most 3 | 0.34 | 1.11 | not finished |
+| power-on, rst_n tied high, out at ready (mV) | poweron_high, not in CI | project, at most 3 | 1.03 | 364.5, final wake lost ready | not finished |
+| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready, not in CI | project, at most 3 | 0.54 | 1.58 | not finished |
 | model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
 | sequencer flow violations (routing, DRC, antenna, electrical, timing endpoints) | seqflow | 0 | 0 | | |
-| sequencer slack at the slow and fast corners, 5% derate, worse of setup and hold (ns) | seqflow | at least 0 | 0.63 slow, 0.16 fast (hold; setup 7.91 and 9.25) | | |
+| sequencer slack at the slow and fast corners, 5% derate, worse of setup and hold (ns) | seqflow | at least 0 | 0.64 slow, 0.16 fast (hold; setup 7.87 and 9.24) | | |
 
-The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.15 us and a restart of 2.29 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 35 short pulses as misses (19 on the RTL, 16 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge. The power-on benches are the longest runs of the sign-off, and their figures in this run had not been read when this table was written, so their cells say so. A power-on run at tt while the circuit was designed gave 0.41 mV with rst_n released late and a dead output with rst_n tied high. With those two rows and review_q4_short_pulses on the pending list, the expected verdict is SIGNOFF OPEN.
+The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.13 us and a restart of 2.64 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 36 short pulses as misses (19 on the RTL, 17 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge, or ready on the gate netlist for less than a flip-flop's clock-to-Q delay when a bias_ok low across a clock edge ends within that delay. The power-on rows come from an earlier clean-clone run of the same circuit on 2026-12-26, which was stopped after 85 minutes while the three fast_hot power-on runs were still going. The power-on benches take 25 to 80 minutes a case and corner, so they now run by `make poweron` (benches/poweron.toml) and not in CI, and signoff/pending says so (poweron_in_ci). At slow_cold with rst_n tied high out was within 0.1 mV of its settled level at the power-on's ready edge, but the bench's final wake lost ready and read 364.5 mV, and a rerun of the same deck read 3.5 mV (doc/failures.md).
 
 Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, all 23 corners, runs of 2026-12-26) meet every binding row, and the stretch noise row is missed at six hot crossings with slow NMOS or fs devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
 
@@ -96,7 +96,7 @@ The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on
 
 The held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release while the supply still rises leaves out off once it settles. bias_ok is therefore the detector AND a supply ramp guard. A 2.05 pF MIM capacitor from vdda feeds a diode-connected NMOS, which is mirrored three times onto a node pulled up by a weak copy of the reference current. While vdda rises faster than about 6 mV/us the mirror holds that node low. Once vdda stops, the diode's current decays as n UT C / t and bias_ok rises 6.1 us after the end of the 100 us ramp at tt (4.7 us at fast_hot, 6.8 us at slow_cold, startup bench on the schematic bias block). A keeper latches the node once bias_ok is high, so ripple on a settled supply never drops it, and the detector's fall or sleep clears it. At the enable edge with the supply settled nothing holds bias_ok, which rises 0.89 us after en at tt and 1.13 us at slow_cold, long before the sequencer reads it. A ramp of 1 ms is too slow for the guard, and bias_ok then rises with the detector, at vdda of 0.98 to 1.15 V.
 
-The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. Without the guard, the sequencer released the lines as soon as the reference ran, at vdda near 1.1 V, and out stayed dead. With it, ready rises once, after the ramp, but at tt out was still 4.29 mV from its final value there with the flip-flops held in READY, because the lines are released about 6 us after the ramp while they still settle from it (power-on bench, 2026-12-26). With rst_n released as the datasheet requires, out was 0.34 mV off in the same run. The two rows with rst_n tied high stand in signoff/pending after three attempts, which doc/failures.md records, and the clean-clone sign-off run gives each case at the three corners.
+The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. Without the guard, the sequencer released the lines as soon as the reference ran, at vdda near 1.1 V, and out stayed dead. With it, ready rises once, after the ramp, but at tt out was still 4.29 mV from its final value there with the flip-flops held in READY, because the lines are released about 6 us after the ramp while they still settle from it (power-on bench, 2026-12-26). With rst_n released as the datasheet requires, out was 0.34 mV off in the same run. In a clean-clone run with the ramp clocked at 1 MHz, out at ready was 1.03 mV off with rst_n tied high and 0.54 mV with the flip-flops held in READY at tt, and 1.58 mV with them held in READY at slow_cold, while the bench's final wake failed with rst_n tied high at slow_cold. The power-on rows run outside CI, by `make poweron`, and stand in signoff/pending with the three attempts that doc/failures.md records.
 
 ## Drawn core
 
@@ -161,9 +161,10 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | make gmid | the gm/ID tables that the first-cut sizes come from, in build/gmid | about a minute |
 | make follower-margin | the loop bench at fs, 1.95 V, 85 C with low R and C, 10 mismatch samples | about 1.5 minutes |
 | make crossings | the small-signal and start-up benches at the 23 crossing corners (doc/crossings.md), never run by CI | 72 minutes for 18 corners on 4 cores, and 22 minutes for the other 5 on 3 cores, beside other runs (2026-12-26) |
+| make poweron | the three power-on benches at tt, slow_cold and fast_hot, never run by CI | 25 to 80 minutes a case and corner, 3 cores a corner |
 | make integrator | linearity and output range, overload and recovery, held-line droop and the sequencer's pin loads for the datasheet, never run by CI | about 2 minutes |
 
-The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, at 1 MHz until the ramp ends and at 4 MHz from then to 130 us (190 cycles), and are the longest runs of the sign-off, so they come first in its configuration. Their deck sets ngspice's bypass, without which the detector sink's long stacks take about 30 Newton iterations a time point at low supply (doc/failures.md).
+The whole-circuit decks spend most of their time on the bench clock's edges, about 100 time steps a cycle, so the pulse, wake and current benches run their clock in bursts of 48 cycles a wake, and the wake bench steps at up to 10 us through its sleeps. The power-on benches with rst_n tied high must clock the sequencer through the whole ramp, at 1 MHz until the ramp ends and at 4 MHz from then to 130 us (190 cycles), and are the longest runs of the project, so they run by `make poweron` and not in CI. Their deck sets ngspice's bypass, without which the detector sink's long stacks take about 30 Newton iterations a time point at low supply (doc/failures.md).
 
 ## Layout of the repository
 

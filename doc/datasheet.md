@@ -77,25 +77,25 @@ Every row of the specification, and the project's own rows of this version, at t
 | vddd to out at 1 kHz (project) | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
 | vddd to out at 1.2 MHz (project) | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
 | wake to within 3 mV, worst enable phase | at most 20 us, project 8 us | 6.84 | 7.34, slow_cold | extracted, wake bench, whole circuit |
-| held line 1 us after the release (project) | at most 2 mV | 0.865 | 1.012, fast_hot | extracted, wake bench, whole circuit |
+| held line 1 us after the release (project) | at most 2 mV | 0.864 | 1.012, fast_hot | extracted, wake bench, whole circuit |
 | active current from vdda | at most 150 uA at tt | 119.8 | | extracted, current bench |
-| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.9, fast_hot | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.5, fast_hot | extracted, current bench |
 | LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
-| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 109.7, slow_cold | extracted, headroom bench |
+| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 113.5, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
 | follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
-| reference start-up | at most 10 us | 1.25 | 1.56, slow_cold | schematic, startup bench |
-| reference restart from its stopped state (project) | at most 10 us | 3.97 | 5.17, slow_cold | schematic, startup bench |
+| reference start-up | at most 10 us | 1.19 | 1.47, slow_cold | schematic, startup bench |
+| reference restart from its stopped state (project) | at most 10 us | 4.13 | 5.39, slow_cold | schematic, startup bench |
 | buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.027 | 0.052, fast_hot | schematic, levels bench |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.41 (design run) | not read | extracted, power-on bench, whole circuit |
-| power-on, rst_n tied high (project) | at most 3 mV | dead output (design run) | not read, not met | extracted, power-on bench, whole circuit |
-| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | dead output (design run) | not read, not met | extracted, power-on bench, whole circuit |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.34 | 1.11, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
+| power-on, rst_n tied high (project) | at most 3 mV | 1.03 | 364.5, slow_cold, the bench's final wake lost ready (a rerun read 3.5), not met | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
+| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | 0.54 | 1.58, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer flow violations | 0 | 0 | | stock OpenROAD flow on sky130hd |
-| sequencer slack, slow corner, 5% derate, worse of setup and hold | at least 0 ns | 0.63 (hold; setup 7.91) | | stock OpenROAD flow on sky130hd |
-| sequencer slack, fast corner, 5% derate, worse of setup and hold | at least 0 ns | 0.16 (hold; setup 9.25) | | stock OpenROAD flow on sky130hd |
+| sequencer slack, slow corner, 5% derate, worse of setup and hold | at least 0 ns | 0.64 (hold; setup 7.87) | | stock OpenROAD flow on sky130hd |
+| sequencer slack, fast corner, 5% derate, worse of setup and hold | at least 0 ns | 0.16 (hold; setup 9.24) | | stock OpenROAD flow on sky130hd |
 
 The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml` in the same CI run, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's. The reference starts in 1.15 us at fast devices, 1.95 V and -20 C, and from its stopped state it restarts in 2.29 us there. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The five enable and bias_ok buffers draw 0.045 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 
@@ -126,7 +126,7 @@ which gives 4.78 to 4.99 us and 7.78 to 7.98 us at 4 MHz (wake bench). The held 
 
 en is asynchronous. A request must stay high for 32 clocks, until ready, for a valid output, and the output is valid until en falls. A request that ends earlier leaves no state behind, since en low clears every flip-flop at once. The sequencer testbench wakes the macro again after lows of 2 clocks. If en falls less than a clock after the edge that raises en_amp or ready or releases the feedback node, that line pulses for less than a clock before the sleep (review_q4_short_pulses in signoff/pending).
 
-rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt gave out within 0.34 mV of its final value at the ready edge (power-on bench, 2026-12-26). With rst_n tied high, a supply ramp guard in the reference holds bias_ok low while vdda rises faster than about 6 mV/us and for 4.7 to 6.8 us after it stops, so the sequencer waits in its reset phase and ready rises once, after the ramp. out is then still 4.29 mV from its final value at tt, so that case is not within 3 mV (signoff/pending). Ramps slower than about 6 mV/us do not trip the guard, and bias_ok then rises with the reference, at vdda of 0.92 to 1.22 V on a 1 ms ramp. Only ramps of both supplies together were simulated, so no other supply order is characterised.
+rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt gave out within 0.34 mV of its final value at the ready edge (power-on bench, 2026-12-26). With rst_n tied high, a supply ramp guard in the reference holds bias_ok low while vdda rises faster than about 6 mV/us and for 4.7 to 6.8 us after it stops, so the sequencer waits in its reset phase and ready rises once, after the ramp. At tt out was then 1.03 mV from its final value at that edge, and 0.54 mV with the phase flip-flops forced into READY at power-up, but the power-on bench's figures with rst_n tied high are not yet reproducible at slow_cold and fast_hot was not finished (signoff/pending), so rst_n tied high is not a supported use. Ramps slower than about 6 mV/us do not trip the guard, and bias_ok then rises with the reference, at vdda of 0.92 to 1.22 V on a 1 ms ramp. Only ramps of both supplies together were simulated, so no other supply order is characterised.
 
 A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.39 us at the worst corner (startup bench on the schematic bias block, 2026-12-26).
 
@@ -202,7 +202,7 @@ The transimpedance against frequency at 1 uA of ambient light and at the 3 uA fu
 | bias block with its 22 pF vcm hold capacitor, the follower's boost sources, the detector sink and the supply ramp guard (1,040 um^2 of devices, its 2.05 pF MIM capacitor chiefly) | about 51,000 | estimate, not drawn |
 | follower with its hold and compensation capacitors and boost diodes | about 59,000 | estimate, not drawn |
 | enable buffers, five lines | about 130 | estimate, not drawn |
-| sequencer | 2,232.56 (core 1,941.86, cells 885) | die of the stock OpenROAD flow's placed and routed block (`make seqflow`, 2026-12-26) |
+| sequencer | 2,563.40 (core 2,212.12, cells 963) | die of the stock OpenROAD flow's placed and routed block (seqflow bench of the clean-clone CI run, 2026-12-26) |
 | whole macro | about 145,000 before top-level routing | sum of the above |
 
 The estimates scale each block's gate, MIM and resistor area by the ratio that the drawn core reached (32,880 um^2 drawn over 8,890 um^2 of devices, 3.7).
