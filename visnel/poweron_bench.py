@@ -29,11 +29,12 @@ WAVES = "poweron_wave.txt"
 # of that rate, which still clocks every flip-flop through the supplies at
 # which it starts to work. With rst_n released late the clock runs at 4 MHz
 # from 5 us before that release for 100 cycles.
+RAMP_CLOCK = [("30u", "495n", "1u", 70), ("100u", "120n", "250n", 120)]
 CASES = {
     "late": {"rst": "pwl(0 0 {100u * 1.7 / vdd + 10u} 0 {100u * 1.7 / vdd + 10.005u} {vddd})",
              "clock": [("{100u * 1.7 / vdd + 5u}", "120n", "250n", 100)], "force": False},
-    "high": {"rst": "{vddd}", "clock": [("30u", "495n", "1u", 70), ("100u", "120n", "250n", 120)], "force": False},
-    "ready": {"rst": "{vddd}", "clock": [("30u", "495n", "1u", 70), ("100u", "120n", "250n", 120)], "force": True},
+    "high": {"rst": "{vddd}", "clock": RAMP_CLOCK, "force": False},
+    "ready": {"rst": "{vddd}", "clock": RAMP_CLOCK, "force": True},
 }
 # en falls at 230 us and wakes the macro again at 240 us, and the final value
 # is the average of out over the last 10 us of that wake.
