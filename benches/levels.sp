@@ -36,7 +36,7 @@ xdut vdda_levels 0 vddd_levels en_bias en_bias_analog vcm_track vcm_track_analog
 * Gate area of every device on each line in visnel_bias, visnel_fvf,
 * visnel_ota and visnel_feedback at 8.3 fF/um^2, the drawn core's extracted
 * wiring where the line enters visnel_tia, and 60 fF of route.
-xload_bias en_bias_analog 0 sky130_fd_pr__cap_mim_m3_1 w=8.75 l=8.75 $ 158 fF, 11.85 um^2 of gates (bias 0.63, follower 11.23)
+xload_bias en_bias_analog 0 sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9 $ 163 fF, 12.49 um^2 of gates (bias 1.26, follower 11.23)
 xload_track vcm_track_analog 0 sky130_fd_pr__cap_mim_m3_1 w=8.6 l=8.6 $ 153 fF, 10.94 um^2 of gates (bias 4.1, follower 5.84, OTA 1) and 2.6 fF in the drawn core
 xload_amp en_amp_analog 0 sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75 $ 125 fF, 5.38 um^2 of gates in the OTA and 20.3 fF in the drawn core
 xload_short fb_short_analog 0 sky130_fd_pr__cap_mim_m3_1 w=5.45 l=5.45 $ 63 fF, the reset switch's 0.15 um^2 and 1 fF in the drawn core

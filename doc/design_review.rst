@@ -518,3 +518,10 @@ with visnel_tia extracted, unless another run is named.
      - The count starts from en, and bias_ok gates only the step from RESET
        to SETTLE, by which time the reference has run for 4.75 us.
      - wake_worst_phase (at most 8 us): 6.84 us at tt, 7.34 us at slow_cold and 6.40 us at fast_hot, with bias_ok high about 1.1 us after en at slow_cold.
+   * - Q8
+     - In sleep the boost drains floated over vdda, 2.1 to 2.4 V across xbsw
+       and xbswn.
+     - serious
+     - A rail switch in sleep on both drains, the guard stack's inner
+       nodes and nand_1.
+     - device_rating and device_rating_high_supply (stress bench).

@@ -39,6 +39,10 @@ xsink_c sink_2 vdda sink_3 vssa visnel_sink_stack $ leaves ydet 6 to 21 mV under
 xsinken sink_3 en vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ opens the sink in sleep
 
 * SLEEP CLAMPS
+* When xclp lifts pbias, a PMOS that turns off with its drain open leaves its channel charge on that drain,
+* which then sits past vdda until its junction conducts, and ydet and steady falling kick nand_1 under vssa
+* in the same way. Every node that sleep leaves between off devices (the boost drains, the guard's stack,
+* nand_1) therefore has a switch to a rail while en is low.
 xclp pbias en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every PMOS gate to vdda
 xcln nbias en_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls every NMOS gate to vssa
 
@@ -58,6 +62,9 @@ xsteady_a steady pbias steady_1 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 
 xsteady_b steady_1 pbias steady_2 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
 xsteady_c steady_2 pbias steady_3 vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
 xsteady_d steady_3 pbias vdda vdda sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched unit
+xsteady_up1 steady_1 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the stack's inner nodes at vdda in sleep
+xsteady_up2 steady_2 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ l = 0.5, so turning off at the wake kicks the node little
+xsteady_up3 steady_3 en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matched unit
 xkeep steady bias_ok_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ microamps, far over the mirror at any ripple
 xsteady_rst steady en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears steady in sleep
 
@@ -68,6 +75,7 @@ xnand_p1 bias_ok_b ydet vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as
 xnand_p2 bias_ok_b steady vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, so the pull-up charges steady quickly
 xnand_n1 bias_ok_b ydet nand_1 vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l = 1
 xnand_n2 nand_1 steady vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum width at l = 1
+xnand_rst nand_1 en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds nand_1 at vssa in sleep, short for little charge at the wake
 xout_p bias_ok bias_ok_b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 60 fF of route and the bias_ok buffer
 xout_n bias_ok bias_ok_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS width for a similar fall time
 
@@ -97,6 +105,7 @@ xr2j r2_9 vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ matched unit
 * mirror's ratio then falls short by 0.5% (vcm 1.7 mV under its level at fast_hot).
 xbst bdrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=60 l=3 nf=20 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ twenty units, 25 uA
 xbsw bdrain vcm_track vboost vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drain side, 8 mV drop, so xbst keeps the Vsd of xvcm
+xbdis bdrain en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties bdrain in sleep
 xrb vboost vssa vssa sky130_fd_pr__res_high_po w=1 l=35 $ one unit, R2 / 10
 xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ Ron near 1 kOhm against 12 kOhm
 
@@ -105,6 +114,7 @@ xbjoin vboost vcm_track vcm vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.
 * multiples in the follower, so each line slews faster and still settles where its unit diode sets it.
 xbstn bndrain pbias vdda vdda sky130_fd_pr__pfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 10 uA, four times xfvfn
 xbswn bndrain vcm_track ib_fvfn vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbsw
+xbndis bndrain en_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties bndrain in sleep, as xbdis
 xbstp bpdrain nbias vssa vssa sky130_fd_pr__nfet_01v8 w=24 l=3 nf=8 ad=6.96 as=6.96 pd=48.6 ps=48.6 $ eight units, 5 uA, twice xfvfp
 xbswp ib_fvfp vcm_track bpdrain vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain side, as xbsw
 

@@ -87,6 +87,7 @@ Every row of the specification, and the project's own rows of this version, at t
 | reference start-up | at most 10 us | 1.19 | 1.47, slow_cold | schematic, startup bench |
 | reference restart from its stopped state (project) | at most 10 us | 4.13 | 5.39, slow_cold | schematic, startup bench |
 | buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.027 | 0.052, fast_hot | schematic, levels bench |
+| largest voltage between two terminals of any 1.8 V device, settled amplify phase and 1 ms of sleep (project) | at most 1.95 V, 1.97 V where vdda is 1.95 V | 1.805 | 1.955, fast_hot | extracted, stress bench |
 | power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.34 | 1.11, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
 | power-on, rst_n tied high (project) | at most 3 mV | 1.03 | 364.5, slow_cold, the bench's final wake lost ready (a rerun read 3.5), not met | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
 | power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | 0.54 | 1.58, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
@@ -141,6 +142,10 @@ Once held, each line drifts with the leakage of its switches and clamps. With th
 | awake, after ready | 119.8 uA at tt | 0.81 nA at tt, 6.8 nA at fast_hot, clock stopped by the sequencer | current bench |
 | asleep, clock running | 1.9 nA at tt, 3.4 nA at fast_hot | 27.6 nA at tt, 39.6 nA at fast_hot | current bench |
 | one wake, enable edge to 3 us after ready | | 8.1 pC at tt, 9.8 pC at fast_hot | current bench |
+
+### Device ratings
+
+Every 1.8 V device of the analog core stays within 5 mV of the supply in the settled amplify phase and from 10 us after en falls through 1 ms of sleep, at the three corners and at fast_hot devices with -20 C (stress bench, extracted core, 2026-12-27). The wake's edges put up to 2.5 V across a few devices of the bias block, the follower and the OTA's output stage for 10 ns to 1.2 us, and 2.10 V across xm2 for 40 ns at the sleep entry at fast_hot. These edges are not held to the rating (signoff/pending, device_rating_edges).
 
 ### Output range
 

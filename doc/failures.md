@@ -36,6 +36,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Held lines missed at fast_hot once read after the release (cas 2.50 mV, vcm_hold 2.06 mV, wake bench, extracted core).** The track switch's channel charge landed on cas's 1.8 pF, and the PMOS boost switches dropped 0.52 V, which starved the boost mirrors of Vsd, so boosted vcm sat 1.70 mV low. The boost switches are now NMOS and a half-size dummy on the held side of cas takes its track switch's charge back, which gives 1.00 mV on vcm_hold and 0.91 mV on cas. A cas hold capacitor of 4.05 pF in place of the dummy reached only 1.43 mV.
 - **A sink line left tracking is not caught by the held-line figure.** nhold with its track and boost-diode switches on en read 0.49 mV at fast_hot, and cas left tracking 0.03 mV, because a tracking line sits at its reference's level and the sink reference settles well within the microsecond before the reading. The planted fault is the PMOS line left tracking, whose reference is still moving then (217.9 mV on cas at fast_hot).
 
+- **1.8 V devices over their 1.95 V rating through every sleep (boost switches, ramp guard and bias_ok's NAND).** When en fell, xclp pulled pbias to vdda and the boost sources xbst and xbstn turned off in deep triode, with their drains at vdda and their switches open since the release. Their channel charge and gate coupling lifted bdrain and bndrain until the PMOS drains' junctions to the n-well conducted, 0.5 to 0.7 V over vdda, and nothing but junction leakage brought them down. The ramp guard's stack of four l = 8 PMOS did the same to its three inner nodes, and the NAND's inner node nand_1, floating between two off NMOS, was kicked below vssa as ydet and steady fell. No bench read the voltage across a device and every sleep of the benches lasted tens of microseconds, so every row passed. The stress bench (benches/stress.sp, visnel/stress_bench.py) now flattens visnel_core, runs one wake and 1 ms of sleep with the four lines from kit buffers, and prints the largest voltage between two terminals of every 1.8 V device in the settled amplify phase and from 10 us after en falls. Before the mend it read, in the sleep window, 2.11 V at tt (xsteady_a, steady_1 against steady, with xbsw and xbswn at 2.10 V), 2.18 V at slow_cold, 2.04 V at fast_hot and 2.42 V at ff, 1.95 V and -20 C, where bdrain and bndrain also stayed over 1.95 V for the whole millisecond. At the sleep entry xbsw and xbswn saw 2.40 to 2.66 V (extracted core, 2026-12-27). Each floating node now has a path to its rail in sleep: xbdis and xbndis pull bdrain and bndrain to vssa on en_b, three l = 1 PMOS on en hold the guard stack's inner nodes at vdda, and xnand_rst holds nand_1 at vssa. All are off while en is high. A first mend of the boost drains and the stack alone left nand_1 at -87 mV at tt and -20 C and 2.04 V across xnand_n1 at ff, 1.95 V and -20 C, which xnand_rst mended.
+- **The stress bench's first sleep held bias_ok at plus and minus 18 mV in turn.** With trapezoidal integration and 5 us steps, bias_ok and 18 uA into vdda alternated sign from step to step for the whole millisecond, a ringing that left no trace at 1 ns steps. The deck integrates with Gear, which at tt put bias_ok within 2 uV of a trapezoidal run at 1 ns steps 19 us into the sleep, and bdrain's and steady_2's peaks and their levels there within 3 mV of it.
+- **The detector sink's first inner node read 4 to 9 V for about 3 ns at the sleep entry.** It rises as ydet falls through its level, where x1 of xsink_a swaps its drain and source, and is back under 1.1 V about 3 ns later. A deck of the bias block alone gave 6.7 V, and 4.7 V with the sink's devices in the model's non-quasi-static mode (trnqsmod = 1), while the same stack of four devices with its foot on vssa gave 0.73 V. Its cause is not settled. The stress bench prints the sleep entry and judges only the settled windows, and signoff/pending lists the entry and the wake's edges (device_rating_edges).
+
 ## Enable lines
 
 - **vddd reached the held lines through the enable switches (vddd to out -62.4 dB at 1.2 MHz at tt, extracted core, -62.6 dB on the schematic).** In every held line the switch on the block's enable sat next to the held node and stayed on while the amplifier measured, so its channel capacitance coupled the vddd-level enable onto nhold and ib_hold. At 1 kHz the gain was -65.1 dB. Two changes were made, each run with the psrr bench at the three corners on the extracted core:
