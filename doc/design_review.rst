@@ -451,10 +451,10 @@ with visnel_tia extracted, unless another run is named.
        xdet's 0.99 to 2.0 uA) pulls ydet down whenever the reference current
        falls, and opens in sleep.
      - bias_restart and bias_restart_cold_high_supply (at most 10 us from
-       the stopped state): 4.13 us at tt, 5.39 us at slow_cold, 3.14 us at
+       the stopped state): 4.13 us at tt, 5.40 us at slow_cold, 3.14 us at
        fast_hot and 2.64 us at fast_hot devices with 1.95 V and -20 C
        (startup bench with the supply ramp guard, schematic bias block,
-       2026-12-26), and at most 4.82 us at the 23 crossings. The planted
+       2026-12-27), and at most 4.82 us at the 23 crossings. The planted
        fault bias_no_detector_sink is caught by bias_restart. ``make
        crossings`` runs the small-signal and start-up benches at 16 of its
        crossings with vddd at the other end of its range from vdda.

@@ -35,7 +35,7 @@ The whole macro draws 119.8 uA from vdda at tt once settled (current bench, extr
 
 ## Results
 
-The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/visnel.toml` in the clean-clone CI run of 2026-12-26 (build/signoff/visnel/spec/table.md of that run). The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
+The tt, slow_cold and fast_hot columns are as printed by `signoff run signoff/visnel.toml` in the clean-clone CI run of 2026-12-27 (build/signoff/visnel/spec/table.md of that run), but for the power-on rows, which name their runs. The corners are the specification's: tt (tt, 1.8 V, 27 C), slow_cold (ss, 1.7 V, -20 C, high R and C) and fast_hot (ff, 1.95 V, 85 C, low R and C). The limit column is the specification's unless it says project, for the project's own rows in signoff/visnel.toml. Where a bench runs several cases at a corner (zero and full scale, the reset phase, three wakes, vddd at 1.7 and 1.95 V), the worst case is given.
 
 signoff/visnel.toml is a configuration of kind models, and signoff marks every row of such a configuration "met on the schematic" whatever its blocks are. In it visnel_tia has a layout key, so every bench that instantiates the analog core simulates visnel_tia as Magic extracts it from build/layout/visnel_tia.gds, with the bias block, the follower, the enable buffers and the sequencer's cells from their schematics. The startup bench (the bias block alone) and the levels bench (the enable buffers alone) do not contain visnel_tia, and the sequencer's rows come from Icarus and the OpenROAD flow, so those rows are schematic or logic figures.
 
@@ -46,32 +46,32 @@ signoff/visnel.toml is a configuration of kind models, and signoff marks every r
 | peaking (dB) | ac | at most 1 | 0.0 | 0.0 | 0.0 |
 | input noise, 100 Hz to 100 kHz (pA rms) | noise | at most 250 (stretch 170) | 148.5 | 131.9 | 169.1 |
 | vdda to output at 1 kHz (dB) | psrr | at most -40 | -57.7 | -56.4 | -58.3 |
-| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.5 | | |
+| vdda to output at 1 kHz, worst of 10 mismatch samples (dB) | psrr | at most -40 | -57.4 | | |
 | vdda to output at 1 MHz (dB) | psrr | at most -20 | -60.9 | -55.9 | -56.7 |
 | vddd to output at 1 kHz (dB) | psrr | project, at most -80 | -210.6 | -212.9 | -212.0 |
 | vddd to output at 1.2 MHz (dB) | psrr | project, at most -80 | -99.8 | -105.0 | -102.4 |
 | wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
 | held line 1 us after the release, against its level in the amplify phase, worst line and wake (mV) | wake | project, at most 2 | 0.864 | 0.846 | 1.012 |
 | active current (uA) | current | at most 150 at tt | 119.8 | | |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.5 |
+| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.2 |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
-| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 113.5 | |
+| saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.0 | |
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |
 | follower loop phase margin (deg) | loop | at least 45 | 57.5 | 60.2 | 53.4 |
-| reference start-up from the enable edge (us) | startup | at most 10 | 1.19 | 1.47 | 1.01 |
-| reference restart from its stopped state (us) | startup | project, at most 10 | 4.13 | 5.39 | 3.14 |
+| reference start-up from the enable edge (us) | startup | at most 10 | 1.19 | 1.48 | 1.02 |
+| reference restart from its stopped state (us) | startup | project, at most 10 | 4.13 | 5.40 | 3.14 |
 | enable and bias_ok buffers' static current, vddd at 1.7 and 1.95 V (nA) | levels | project, at most 2 | 0.027 | 0.026 | 0.052 |
 | largest voltage between two terminals of any 1.8 V device, settled amplify phase and 1 ms of sleep (V) | stress | project, at most 1.95 (1.97 where vdda is 1.95 V) | 1.805 | 1.705 | 1.955 |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late, not in CI | project, at most 3 | 0.34 | 1.11 | not finished |
-| power-on, rst_n tied high, out at ready (mV) | poweron_high, not in CI | project, at most 3 | 1.03 | 364.5, final wake lost ready | not finished |
-| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready, not in CI | project, at most 3 | 0.54 | 1.58 | not finished |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V, out at ready (mV) | poweron_late, not in CI | project, at most 3 | 0.54 | 1.11, before the sleep switches | not finished |
+| power-on, rst_n tied high, out at ready (mV) | poweron_high, not in CI | project, at most 3 | 0.69 | 364.5, final wake lost ready, before the sleep switches | not finished |
+| power-on, rst_n tied high, phase flip-flops held in READY, out at ready (mV) | poweron_ready, not in CI | project, at most 3 | 3.94, missed | 1.58, before the sleep switches | not finished |
 | model against transistors, integrated noise (dB) | model | at most 1.5 | 0.051 | 0.057 | 0.048 |
 | sequencer bench failures, RTL and gate netlist | seqbench | 0 | 0 | | |
 | sequencer outputs unknown after reset | seqreset | 0 | 0 | | |
 | sequencer flow violations (routing, DRC, antenna, electrical, timing endpoints) | seqflow | 0 | 0 | | |
 | sequencer slack at the slow and fast corners, 5% derate, worse of setup and hold (ns) | seqflow | at least 0 | 0.64 slow, 0.16 fast (hold; setup 7.87 and 9.24) | | |
 
-The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.13 us and a restart of 2.64 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 36 short pulses as misses (19 on the RTL, 17 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge, or ready on the gate netlist for less than a flip-flop's clock-to-Q delay when a bias_ok low across a clock edge ends within that delay. The power-on rows come from an earlier clean-clone run of the same circuit on 2026-12-26, which was stopped after 85 minutes while the three fast_hot power-on runs were still going. The power-on benches take 25 to 80 minutes a case and corner, so they now run by `make poweron` (benches/poweron.toml) and not in CI, and signoff/pending says so (poweron_in_ci). At slow_cold with rst_n tied high out was within 0.1 mV of its settled level at the power-on's ready edge, but the bench's final wake lost ready and read 364.5 mV, and a rerun of the same deck read 3.5 mV (doc/failures.md).
+The other project rows are met at every corner in the same run: exactly one 0 dB crossing of each loop, a gain margin of at least 35.7 dB in the transimpedance loop (slow_cold) and 12.6 dB in the follower's (fast_hot), a start-up of 1.14 us and a restart of 2.64 us at fast_hot devices with 1.95 V and -20 C, and 0.045 nA of buffer current at fast_hot devices with vdda at 1.7 V and vddd at 1.95 V. The sequencer testbench lists 36 short pulses as misses (19 on the RTL, 17 on the gate netlist), each a line that en's fall ends less than a clock after a clocked edge, or ready on the gate netlist for less than a flip-flop's clock-to-Q delay when a bias_ok low across a clock edge ends within that delay. The power-on rows at tt come from `signoff sim benches/poweron.toml` on the circuit as built (2026-12-27). Those at slow_cold come from a clean-clone run of 2026-12-26, before the reference's sleep switches were added, which was stopped after 85 minutes while the three fast_hot power-on runs were still going, and have not been run again. With the flip-flops held in READY, out at ready is 3.94 mV from its final value at tt in two runs of the present circuit, against 0.54 mV on the circuit before the sleep switches in a run of the same day, so that row is missed there (doc/failures.md). The power-on benches take 25 to 80 minutes a case and corner, so they now run by `make poweron` (benches/poweron.toml) and not in CI, and signoff/pending says so (poweron_in_ci). At slow_cold with rst_n tied high out was within 0.1 mV of its settled level at the power-on's ready edge, but the bench's final wake lost ready and read 364.5 mV, and a rerun of the same deck read 3.5 mV (doc/failures.md).
 
 Both stretch rows are met at every corner: the noise by 0.9 pA at fast_hot, and the wake by 2.66 us at slow_cold. The noise model (doc/model.md) takes its parameters at each corner from block runs of its own bench on the extracted core, and its integrated noise agrees with the transistors' .noise within 0.06 dB at every corner. The sequencer rows come from its self-checking testbench and reset test in Icarus, on the RTL and on the gate netlist, and from the kit's stock OpenROAD flow on sky130hd at slow and fast corners. The crossings of the specification's ranges (doc/crossings.md, all 23 corners, runs of 2026-12-26) meet every binding row, and the stretch noise row is missed at six hot crossings with slow NMOS or fs devices, by up to 1.6 pA. Rows that are not met, stretch rows included, and every part of the specification not built yet are listed with their reasons in signoff/pending, which CI prints. The datasheet for an SoC integrator is doc/datasheet.md.
 
@@ -91,13 +91,13 @@ The wake bench runs three wakes in one transient. The first starts from discharg
 
 ## Start-up and power-on
 
-A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.39 us at the worst corner (startup bench on the schematic bias block, 2026-12-26).
+A self-biased reference has a second DC state with no current. A weak sink of 24 long NMOS devices in series pulls the start-up detector ydet down whenever the reference current falls, so that state is no DC solution while en is high, and the start-up fires again. The startup bench restarts the reference from its stopped state (nbias at vssa, pbias and ydet at vdda, en high), and it is within 5% of its final current after 5.40 us at the worst corner (startup bench on the schematic bias block, 2026-12-27).
 
 The detector's state reaches the sequencer as bias_ok through an l = 1 buffer on vddd. The wake still counts from en, and the synchronised bias_ok gates only the step from RESET to SETTLE, so an ordinary wake is not slowed. A low synchronised bias_ok in SETTLE or READY returns the sequencer to IDLE, so the lines track again and the wake repeats, and the clock runs in READY while bias_ok is low. ready itself is gated by bias_ok and both synchroniser stages, so it falls as soon as the reference stops, whatever state the flip-flops hold.
 
 The held levels follow vdda by about 24 mV/V at out (vcm 21 mV/V, the channel-length modulation of its mirror), so a release while the supply still rises leaves out off once it settles. bias_ok is therefore the detector AND a supply ramp guard. A 2.05 pF MIM capacitor from vdda feeds a diode-connected NMOS, which is mirrored three times onto a node pulled up by a weak copy of the reference current. While vdda rises faster than about 6 mV/us the mirror holds that node low. Once vdda stops, the diode's current decays as n UT C / t and bias_ok rises 6.1 us after the end of the 100 us ramp at tt (4.7 us at fast_hot, 6.8 us at slow_cold, startup bench on the schematic bias block). A keeper latches the node once bias_ok is high, so ripple on a settled supply never drops it, and the detector's fall or sleep clears it. At the enable edge with the supply settled nothing holds bias_ok, which rises 0.89 us after en at tt and 1.13 us at slow_cold, long before the sequencer reads it. A ramp of 1 ms is too slow for the guard, and bias_ok then rises with the detector, at vdda of 0.98 to 1.15 V.
 
-The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. Without the guard, the sequencer released the lines as soon as the reference ran, at vdda near 1.1 V, and out stayed dead. With it, ready rises once, after the ramp, but at tt out was still 4.29 mV from its final value there with the flip-flops held in READY, because the lines are released about 6 us after the ramp while they still settle from it (power-on bench, 2026-12-26). With rst_n released as the datasheet requires, out was 0.34 mV off in the same run. In a clean-clone run with the ramp clocked at 1 MHz, out at ready was 1.03 mV off with rst_n tied high and 0.54 mV with the flip-flops held in READY at tt, and 1.58 mV with them held in READY at slow_cold, while the bench's final wake failed with rst_n tied high at slow_cold. The power-on rows run outside CI, by `make poweron`, and stand in signoff/pending with the three attempts that doc/failures.md records.
+The datasheet requires rst_n low until both supplies are in range. Three power-on benches ramp vdda and vddd from 0 in 100 us with en high from the start: rst_n released 10 us after vdda crosses 1.7 V, rst_n tied high, and rst_n tied high with the phase flip-flops held in READY until vddd reaches 0.9 V (ngspice otherwise brings them up in one fixed state). Each judges out at every ready edge of the power-on against its value after an ordinary wake once the supplies have settled, so a ready over a dead output fails. Without the guard, the sequencer released the lines as soon as the reference ran, at vdda near 1.1 V, and out stayed dead. With it, ready rises once, after the ramp, but at tt out was still 4.29 mV from its final value there with the flip-flops held in READY, because the lines are released about 6 us after the ramp while they still settle from it (power-on bench, 2026-12-26). With the ramp clocked at 1 MHz, out at ready at tt is 0.54 mV off with rst_n released late, 0.69 mV with rst_n tied high and 3.94 mV with the flip-flops held in READY (power-on bench, 2026-12-27), where the sequencer releases the lines about 0.5 us after bias_ok rises, 6.8 us after the ramp. In a clean-clone run of 2026-12-26, before the reference's sleep switches, it was 1.58 mV with them held in READY at slow_cold, while the bench's final wake failed with rst_n tied high at slow_cold. The power-on rows run outside CI, by `make poweron`, and stand in signoff/pending with the three attempts that doc/failures.md records.
 
 ## Device ratings
 
@@ -151,7 +151,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | command | what it runs | run time on 8 cores |
 |---|---|---|
 | make pulse | the pulse bench at tt, extracted core | 8 min beside a CI run on the same machine, 81 s on a quiet one (2026-12-26) |
-| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | over 45 minutes; the clean-clone run of 2026-12-26 beside other simulations had not finished after 45 minutes, with the power-on benches still running |
+| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | 81 minutes in the clean-clone CI run of 2026-12-27 (31 minutes for the rows, 50 for the planted faults), beside two to three power-on runs on the same machine |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
 | make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |

@@ -63,7 +63,7 @@ The plot is the first wake of the wake bench at tt on the extracted core, whose 
 
 ## Results
 
-Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it in the clean-clone CI run of 2026-12-26. Model means the noise model's bench in the same run. The power-on rows of that run had not been read when this table was written, and their tt cells give a design run at tt instead.
+Every row of the specification, and the project's own rows of this version, at the worst corner. Extracted means the drawn core (visnel_tia) from its layout with the enable buffers, the bias block, the follower and the sequencer's cells from their schematics, as `signoff run signoff/visnel.toml` simulates it in the clean-clone CI run of 2026-12-27. Model means the noise model's bench in the same run. The power-on rows are not part of that run, and each names its own.
 
 | row | limit | tt | worst, corner | source |
 |---|---|---|---|---|
@@ -72,25 +72,25 @@ Every row of the specification, and the project's own rows of this version, at t
 | peaking | at most 1 dB | 0.0 | 0.0 | extracted, ac bench |
 | input noise, 100 Hz to 100 kHz | at most 250 pA | 148.5 | 169.1, fast_hot | extracted, .noise |
 | vdda to out at 1 kHz | at most -40 dB | -57.7 | -56.4, slow_cold | extracted, psrr bench |
-| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.5 worst | | extracted, psrr bench |
+| vdda to out at 1 kHz, 10 mismatch samples | at most -40 dB | -57.4 worst | | extracted, psrr bench |
 | vdda to out at 1 MHz | at most -20 dB | -60.9 | -55.9, slow_cold | extracted, psrr bench |
 | vddd to out at 1 kHz (project) | at most -80 dB | -210.6 | -210.6, tt | extracted, psrr bench |
 | vddd to out at 1.2 MHz (project) | at most -80 dB | -99.8 | -99.8, tt | extracted, psrr bench |
 | wake to within 3 mV, worst enable phase | at most 20 us, project 8 us | 6.84 | 7.34, slow_cold | extracted, wake bench, whole circuit |
 | held line 1 us after the release (project) | at most 2 mV | 0.864 | 1.012, fast_hot | extracted, wake bench, whole circuit |
 | active current from vdda | at most 150 uA at tt | 119.8 | | extracted, current bench |
-| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.5, fast_hot | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.2, fast_hot | extracted, current bench |
 | LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
-| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 113.5, slow_cold | extracted, headroom bench |
+| saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.0, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
 | follower loop phase margin | at least 45 deg | 57.5 | 53.4, fast_hot | extracted, loop bench |
-| reference start-up | at most 10 us | 1.19 | 1.47, slow_cold | schematic, startup bench |
-| reference restart from its stopped state (project) | at most 10 us | 4.13 | 5.39, slow_cold | schematic, startup bench |
+| reference start-up | at most 10 us | 1.19 | 1.48, slow_cold | schematic, startup bench |
+| reference restart from its stopped state (project) | at most 10 us | 4.13 | 5.40, slow_cold | schematic, startup bench |
 | buffers' static current, vddd at 1.7 and 1.95 V (project) | at most 2 nA | 0.027 | 0.052, fast_hot | schematic, levels bench |
 | largest voltage between two terminals of any 1.8 V device, settled amplify phase and 1 ms of sleep (project) | at most 1.95 V, 1.97 V where vdda is 1.95 V | 1.805 | 1.955, fast_hot | extracted, stress bench |
-| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.34 | 1.11, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
-| power-on, rst_n tied high (project) | at most 3 mV | 1.03 | 364.5, slow_cold, the bench's final wake lost ready (a rerun read 3.5), not met | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
-| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | 0.54 | 1.58, slow_cold (fast_hot not finished) | extracted, power-on bench, whole circuit, from the clean-clone run that was stopped after 85 minutes; now `make poweron`, outside CI |
+| power-on, rst_n released 10 us after vdda crosses 1.7 V (project) | at most 3 mV | 0.54 | 1.11, slow_cold, before the sleep switches (fast_hot not finished) | extracted, power-on bench, whole circuit, tt from `signoff sim` of 2026-12-27, slow_cold from the clean-clone run of 2026-12-26 that was stopped after 85 minutes; `make poweron`, outside CI |
+| power-on, rst_n tied high (project) | at most 3 mV | 0.69 | 364.5, slow_cold, before the sleep switches, the bench's final wake lost ready (a rerun read 3.5), not met | extracted, power-on bench, whole circuit, tt from `signoff sim` of 2026-12-27, slow_cold from the clean-clone run of 2026-12-26 that was stopped after 85 minutes; `make poweron`, outside CI |
+| power-on, rst_n tied high, flip-flops in READY (project) | at most 3 mV | 3.94, not met | 1.58, slow_cold, before the sleep switches (fast_hot not finished) | extracted, power-on bench, whole circuit, tt from `signoff sim` of 2026-12-27, slow_cold from the clean-clone run of 2026-12-26 that was stopped after 85 minutes; `make poweron`, outside CI |
 | model against transistors, integrated noise | at most 1.5 dB | 0.05 | 0.06, slow_cold | model against extracted .noise, model bench |
 | sequencer bench failures | 0 | 0 | | Icarus, RTL and gate netlist |
 | sequencer unknown outputs after reset | 0 | 0 | | Icarus, RTL and gate netlist |
@@ -98,7 +98,7 @@ Every row of the specification, and the project's own rows of this version, at t
 | sequencer slack, slow corner, 5% derate, worse of setup and hold | at least 0 ns | 0.64 (hold; setup 7.87) | | stock OpenROAD flow on sky130hd |
 | sequencer slack, fast corner, 5% derate, worse of setup and hold | at least 0 ns | 0.16 (hold; setup 9.24) | | stock OpenROAD flow on sky130hd |
 
-The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml` in the same CI run, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's. The reference starts in 1.15 us at fast devices, 1.95 V and -20 C, and from its stopped state it restarts in 2.29 us there. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The five enable and bias_ok buffers draw 0.045 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
+The drawn core alone behind the 10 pF photodiode has a -3 dB bandwidth of 217.1 kHz at slow_cold (`signoff run signoff/visnel_tia.toml` in the same CI run, at least 100 kHz). Each loop crosses 0 dB exactly once at every corner, with at least 35.7 dB of gain margin in the transimpedance loop and 12.6 dB in the follower's. The reference starts in 1.14 us at fast devices, 1.95 V and -20 C, and from its stopped state it restarts in 2.64 us there. From a slow supply ramp (100 us or 1 ms) the reference is within 5% before vdda reaches 1.7 V. The five enable and bias_ok buffers draw 0.045 nA at fast devices and 85 C with vdda at 1.7 V and vddd at 1.95 V.
 
 The reflective-sensing gain setting of the specification is not built, so the macro has one gain.
 
@@ -127,9 +127,9 @@ which gives 4.78 to 4.99 us and 7.78 to 7.98 us at 4 MHz (wake bench). The held 
 
 en is asynchronous. A request must stay high for 32 clocks, until ready, for a valid output, and the output is valid until en falls. A request that ends earlier leaves no state behind, since en low clears every flip-flop at once. The sequencer testbench wakes the macro again after lows of 2 clocks. If en falls less than a clock after the edge that raises en_amp or ready or releases the feedback node, that line pulses for less than a clock before the sleep (review_q4_short_pulses in signoff/pending).
 
-rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt gave out within 0.34 mV of its final value at the ready edge (power-on bench, 2026-12-26). With rst_n tied high, a supply ramp guard in the reference holds bias_ok low while vdda rises faster than about 6 mV/us and for 4.7 to 6.8 us after it stops, so the sequencer waits in its reset phase and ready rises once, after the ramp. At tt out was then 1.03 mV from its final value at that edge, and 0.54 mV with the phase flip-flops forced into READY at power-up, but the power-on bench's figures with rst_n tied high are not yet reproducible at slow_cold and fast_hot was not finished (signoff/pending), so rst_n tied high is not a supported use. Ramps slower than about 6 mV/us do not trip the guard, and bias_ok then rises with the reference, at vdda of 0.92 to 1.22 V on a 1 ms ramp. Only ramps of both supplies together were simulated, so no other supply order is characterised.
+rst_n must be held low until vdda and vddd are both within 1.7 to 1.95 V, and released at least 10 us after vdda crosses 1.7 V. A power-on run with that rule at tt gave out within 0.54 mV of its final value at the ready edge (power-on bench, 2026-12-27). With rst_n tied high, a supply ramp guard in the reference holds bias_ok low while vdda rises faster than about 6 mV/us and for 4.7 to 6.8 us after it stops, so the sequencer waits in its reset phase and ready rises once, after the ramp. At tt out was then 0.69 mV from its final value at that edge, but 3.94 mV with the phase flip-flops forced into READY at power-up, the power-on bench's figures with rst_n tied high are not yet reproducible at slow_cold, and fast_hot was not finished (signoff/pending), so rst_n tied high is not a supported use. Ramps slower than about 6 mV/us do not trip the guard, and bias_ok then rises with the reference, at vdda of 0.92 to 1.22 V on a 1 ms ramp. Only ramps of both supplies together were simulated, so no other supply order is characterised.
 
-A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.39 us at the worst corner (startup bench on the schematic bias block, 2026-12-26).
+A brown-out that stops the reference while en is high pulls bias_ok low, ready falls at once, the sequencer returns to IDLE, and the wake repeats once the reference runs, with ready low until it reaches READY again. From its stopped state the reference restarts within 5.40 us at the worst corner (startup bench on the schematic bias block, 2026-12-27).
 
 ### Held lines
 
@@ -139,9 +139,9 @@ Once held, each line drifts with the leakage of its switches and clamps. With th
 
 | state | vdda | vddd | source |
 |---|---|---|---|
-| awake, after ready | 119.8 uA at tt | 0.81 nA at tt, 6.8 nA at fast_hot, clock stopped by the sequencer | current bench |
-| asleep, clock running | 1.9 nA at tt, 3.4 nA at fast_hot | 27.6 nA at tt, 39.6 nA at fast_hot | current bench |
-| one wake, enable edge to 3 us after ready | | 8.1 pC at tt, 9.8 pC at fast_hot | current bench |
+| awake, after ready | 119.8 uA at tt | 0.79 nA at tt, 6.7 nA at fast_hot, clock stopped by the sequencer | current bench |
+| asleep, clock running | 1.9 nA at tt, 3.1 nA at fast_hot | 27.5 nA at tt, 39.1 nA at fast_hot | current bench |
+| one wake, enable edge to 3 us after ready | | 8.1 pC at tt, 9.7 pC at fast_hot | current bench |
 
 ### Device ratings
 

@@ -36,7 +36,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **Held lines missed at fast_hot once read after the release (cas 2.50 mV, vcm_hold 2.06 mV, wake bench, extracted core).** The track switch's channel charge landed on cas's 1.8 pF, and the PMOS boost switches dropped 0.52 V, which starved the boost mirrors of Vsd, so boosted vcm sat 1.70 mV low. The boost switches are now NMOS and a half-size dummy on the held side of cas takes its track switch's charge back, which gives 1.00 mV on vcm_hold and 0.91 mV on cas. A cas hold capacitor of 4.05 pF in place of the dummy reached only 1.43 mV.
 - **A sink line left tracking is not caught by the held-line figure.** nhold with its track and boost-diode switches on en read 0.49 mV at fast_hot, and cas left tracking 0.03 mV, because a tracking line sits at its reference's level and the sink reference settles well within the microsecond before the reading. The planted fault is the PMOS line left tracking, whose reference is still moving then (217.9 mV on cas at fast_hot).
 
-- **1.8 V devices over their 1.95 V rating through every sleep (boost switches, ramp guard and bias_ok's NAND).** When en fell, xclp pulled pbias to vdda and the boost sources xbst and xbstn turned off in deep triode, with their drains at vdda and their switches open since the release. Their channel charge and gate coupling lifted bdrain and bndrain until the PMOS drains' junctions to the n-well conducted, 0.5 to 0.7 V over vdda, and nothing but junction leakage brought them down. The ramp guard's stack of four l = 8 PMOS did the same to its three inner nodes, and the NAND's inner node nand_1, floating between two off NMOS, was kicked below vssa as ydet and steady fell. No bench read the voltage across a device and every sleep of the benches lasted tens of microseconds, so every row passed. The stress bench (benches/stress.sp, visnel/stress_bench.py) now flattens visnel_core, runs one wake and 1 ms of sleep with the four lines from kit buffers, and prints the largest voltage between two terminals of every 1.8 V device in the settled amplify phase and from 10 us after en falls. Before the mend it read, in the sleep window, 2.11 V at tt (xsteady_a, steady_1 against steady, with xbsw and xbswn at 2.10 V), 2.18 V at slow_cold, 2.04 V at fast_hot and 2.42 V at ff, 1.95 V and -20 C, where bdrain and bndrain also stayed over 1.95 V for the whole millisecond. At the sleep entry xbsw and xbswn saw 2.40 to 2.66 V (extracted core, 2026-12-27). Each floating node now has a path to its rail in sleep: xbdis and xbndis pull bdrain and bndrain to vssa on en_b, three l = 1 PMOS on en hold the guard stack's inner nodes at vdda, and xnand_rst holds nand_1 at vssa. All are off while en is high. A first mend of the boost drains and the stack alone left nand_1 at -87 mV at tt and -20 C and 2.04 V across xnand_n1 at ff, 1.95 V and -20 C, which xnand_rst mended.
+- **1.8 V devices over their 1.95 V rating through every sleep (boost switches, ramp guard and bias_ok's NAND).** When en fell, xclp pulled pbias to vdda and the boost sources xbst and xbstn turned off in deep triode, with their drains at vdda and their switches open since the release. Their channel charge and gate coupling lifted bdrain and bndrain until the PMOS drains' junctions to the n-well conducted, 0.5 to 0.7 V over vdda, and nothing but junction leakage brought them down. The ramp guard's stack of four l = 8 PMOS did the same to its three inner nodes, and the NAND's inner node nand_1, floating between two off NMOS, was kicked below vssa as ydet and steady fell. No bench read the voltage across a device and every sleep of the benches lasted tens of microseconds, so every row passed. The stress bench (benches/stress.sp, visnel/stress_bench.py) now flattens visnel_core, runs one wake and 1 ms of sleep with the four lines from kit buffers, and prints the largest voltage between two terminals of every 1.8 V device in the settled amplify phase and from 10 us after en falls. Before the mend it read, in the sleep window, 2.11 V at tt (xsteady_a, steady_1 against steady, with xbsw and xbswn at 2.10 V), 2.18 V at slow_cold, 2.04 V at fast_hot and 2.42 V at ff, 1.95 V and -20 C, where bdrain and bndrain also stayed over 1.95 V for the whole millisecond. At the sleep entry xbsw and xbswn saw 2.40 to 2.66 V (extracted core, 2026-12-27). Each floating node now has a path to its rail in sleep: xbdis and xbndis pull bdrain and bndrain to vssa on en_b, three l = 1 PMOS on en hold the guard stack's inner nodes at vdda, and xnand_rst holds nand_1 at vssa. All are off while en is high. A first mend of the boost drains and the stack alone left nand_1 at -87 mV at tt and -20 C and 2.04 V across xnand_n1 at ff, 1.95 V and -20 C, which xnand_rst mended. With l = 1 for the stack's pull-ups and xnand_rst, their own channel charge kicked the stack's inner nodes to 0.3 V over vdda and nand_1 to -0.29 V at the wake edge, 2.36 V across xsteady_a at ff, 1.95 V and -20 C, so the pull-ups are l = 0.5 and xnand_rst l = 0.15, which leaves 2.21 V there (printed, not judged).
 - **The stress bench's first sleep held bias_ok at plus and minus 18 mV in turn.** With trapezoidal integration and 5 us steps, bias_ok and 18 uA into vdda alternated sign from step to step for the whole millisecond, a ringing that left no trace at 1 ns steps. The deck integrates with Gear, which at tt put bias_ok within 2 uV of a trapezoidal run at 1 ns steps 19 us into the sleep, and bdrain's and steady_2's peaks and their levels there within 3 mV of it.
 - **The detector sink's first inner node read 4 to 9 V for about 3 ns at the sleep entry.** It rises as ydet falls through its level, where x1 of xsink_a swaps its drain and source, and is back under 1.1 V about 3 ns later. A deck of the bias block alone gave 6.7 V, and 4.7 V with the sink's devices in the model's non-quasi-static mode (trnqsmod = 1), while the same stack of four devices with its foot on vssa gave 0.73 V. Its cause is not settled. The stress bench prints the sleep entry and judges only the settled windows, and signoff/pending lists the entry and the wake's edges (device_rating_edges).
 
@@ -56,6 +56,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 - **A supply qualifier on bias_ok (attempt 2, not adopted).** bias_ok was held low until a replica of the follower's PMOS diode line, at about twelve times its current density, had its current source out of triode, which needs about 1.5 V of vdda at every corner. An ordinary wake at slow_cold was unchanged (7.34 us, held lines within 0.85 mV, wake bench on a copy). Its power-on run at tt with rst_n tied high had not finished after 90 minutes on a loaded machine and was stopped, so it gave no figure. With the held levels following vdda by about 24 mV/V, a release at 1.5 V would still leave out about 7 mV off at tt once vdda reaches 1.8 V, so the qualifier alone could not meet the 3 mV rows.
 
 - **A supply ramp guard on bias_ok (attempt 3).** bias_ok is now the detector AND a guard node that a 2.05 pF MIM capacitor from vdda, a diode-connected NMOS and a 1:3 mirror hold low while vdda rises faster than about 6 mV/us, against a weak copy of the reference current. It rises 4.7 to 6.8 us after the end of the 100 us ramp at the three corners (3.4 to 10.0 us at the crossings), and 0.7 to 1.1 us after en with the supply settled, so an ordinary wake is unchanged (7.34 us and 0.846 mV of held-line error at slow_cold, wake bench, 2026-12-26). A keeper latches the node once bias_ok is high, because without it a vdda ripple of about 1 mV at 1 MHz would pull bias_ok down and restart the wake. ready is also gated by bias_ok and both synchroniser stages, so flip-flops that come up in READY cannot raise it over a stopped reference. With rst_n released late the power-on gave out 0.34 mV from its final value at ready at tt (power-on bench, bypass on, schematic bias block). With the phase flip-flops held in READY and rst_n high, ready rose once, at 109.8 us, and out was 4.29 mV from its final value there (same run date, 4 MHz through the ramp), so the row is still missed. Cause: the guard releases the lines about 6 us after the ramp at tt, while they still settle from it, and the late case releases them 5 us later. The next step is a longer wait, for example a 1:6 guard mirror, which doubles it. A 1 ms ramp is too slow for the guard, so the datasheet's rst_n rule still stands for slow supplies.
+
+- **The forced-READY power-on missed its row at tt once the reference had its sleep switches (3.94 mV against 3 mV).** On the circuit before the switches the same deck gave 0.54 mV at tt, with ready at 113.5 us, and on the circuit as built it gave 3.94 mV in two runs, with ready at 109.8 us (power-on bench, 2026-12-27, both circuits run the same day). In both, out moves between its reset and released levels several times during the ramp. Ready 3 us after the release puts the release at about 110.5 us in the earlier circuit and 106.8 us in the present one, 0.5 us after bias_ok rises at about 106 us, so the reset count had run out by then and the lines were released 6.8 us after the ramp while they still settled from it, as in the 4.29 mV run of 2026-12-26. The bias block alone through the same ramp with en tied to vdda raises bias_ok once, at 105.8 us, in both circuits, so the difference comes from the whole macro's sequence, whose cause is not found. The cases with rst_n released late (0.54 mV) and tied high (0.69 mV) still meet the row at tt. slow_cold and fast_hot were not run on the present circuit.
 
 ## Sequencer
 
