@@ -15,14 +15,14 @@ vddd vddd 0 {vddd}
 * slowest wake: en_bias and vcm_track rise together, en_amp 2.6 clocks later,
 * and the release 4.9 us after en_bias. When en falls every line drops at once
 * and fb_short closes.
-.csparam wake_s = 2e-6
-.csparam release_s = 6.9e-6
-.csparam sleep_s = 40e-6
-.csparam stop_s = 1040e-6
-vbias bias_source 0 pwl(0 0 2u 0 2.005u {vddd} 40u {vddd} 40.005u 0)
-vtrack track_source 0 pwl(0 0 2u 0 2.005u {vddd} 6.9u {vddd} 6.905u 0)
-vamp amp_source 0 pwl(0 0 2.65u 0 2.655u {vddd} 40u {vddd} 40.005u 0)
-vshort short_source 0 pwl(0 {vddd} 6.9u {vddd} 6.905u 0 40u 0 40.005u {vddd})
+.param wake_t = 2u release_t = 6.9u sleep_t = 40u stop_t = 1040u edge = 5n
+.csparam wake_s = {wake_t}
+.csparam sleep_s = {sleep_t}
+.csparam stop_s = {stop_t}
+vbias bias_source 0 pwl(0 0 {wake_t} 0 {wake_t + edge} {vddd} {sleep_t} {vddd} {sleep_t + edge} 0)
+vtrack track_source 0 pwl(0 0 {wake_t} 0 {wake_t + edge} {vddd} {release_t} {vddd} {release_t + edge} 0)
+vamp amp_source 0 pwl(0 0 {wake_t + 0.65u} 0 {wake_t + 0.65u + edge} {vddd} {sleep_t} {vddd} {sleep_t + edge} 0)
+vshort short_source 0 pwl(0 {vddd} {release_t} {vddd} {release_t + edge} 0 {sleep_t} 0 {sleep_t + edge} {vddd})
 xbuf_bias bias_source 0 0 vddd vddd en_bias sky130_fd_sc_hd__buf_2
 xbuf_track track_source 0 0 vddd vddd vcm_track sky130_fd_sc_hd__buf_2
 xbuf_amp amp_source 0 0 vddd vddd en_amp sky130_fd_sc_hd__buf_2
@@ -43,7 +43,7 @@ set num_threads=1
 set filetype=binary
 save all
 * Steps of up to 5 us carry the sleep, and the edges set the steps while awake.
-tran 0.1u 1040u 0 5u
+tran 0.1u $&stop_s 0 5u
 write stress.raw
 * Windows: the wake and the sleep entry are printed, and the settled amplify
 * phase and the sleep from 10 us after en falls are judged.

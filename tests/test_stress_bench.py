@@ -3,8 +3,8 @@ import re
 import numpy as np
 import pytest
 
-from visnel.stress_bench import (StressError, core_devices, device_stress, read_raw, read_subcircuits, read_windows,
-                                 report, spice_lines, top_instance, write_table)
+from visnel.stress_bench import (StressError, check_phases, core_devices, device_stress, read_raw, read_subcircuits,
+                                 read_windows, report, spice_lines, top_instance, write_table)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -279,3 +279,37 @@ def test_report_judges_amplify_then_sleep(capsys, amplify, sleep):
     assert "wake: printed, not judged" in lines
     assert "entry: xcore.xa (nfet_01v8) d to g 2.4000 V at 41.00 us" in lines
     assert f"sleep: xcore.xb (pfet_01v8) d to g {sleep:.4f} V at 51.00 us" in lines
+
+
+# PHASES
+def phase_waves(bias_ok_amplify=1.8, bias_ok_sleep=0.0, track_amplify=0.0):
+    return {"vddd": np.full_like(TIME, 1.8), "vdda": np.full_like(TIME, 1.8),
+            "bias_ok": stepped(bias_ok_amplify, 0.9, bias_ok_sleep),
+            "xcore.en_amp_analog": stepped(1.8, 0.0, 0.0), "xcore.vcm_track_analog": stepped(track_amplify, 0.0, 0.0),
+            "xcore.en_bias_analog": stepped(1.8, 0.0, 0.0)}
+
+
+def test_phases_of_a_wake_pass():
+    check_phases(TIME, phase_waves(), WINDOWS)
+
+
+def test_reference_off_while_amplifying_fails():
+    with pytest.raises(StressError, match="bias_ok is not high through the amplify window"):
+        check_phases(TIME, phase_waves(bias_ok_amplify=0.2), WINDOWS)
+
+
+def test_reference_on_in_sleep_fails():
+    with pytest.raises(StressError, match="bias_ok is not low through the sleep window"):
+        check_phases(TIME, phase_waves(bias_ok_sleep=1.7), WINDOWS)
+
+
+def test_lines_never_released_fail():
+    with pytest.raises(StressError, match="vcm_track_analog is not low through the amplify window"):
+        check_phases(TIME, phase_waves(track_amplify=1.8), WINDOWS)
+
+
+def test_missing_phase_node_fails():
+    waves = phase_waves()
+    del waves["bias_ok"]
+    with pytest.raises(StressError, match="node bias_ok is not in the waveforms"):
+        check_phases(TIME, waves, WINDOWS)

@@ -37,6 +37,12 @@ GROUND = {"0", "gnd"}
 # sleep entry are printed.
 JUDGED = ("amplify", "sleep")
 WINDOWS = ("wake", "amplify", "entry", "sleep")
+# Lines that show the phase of each judged window, as (window, node, its
+# supply, high)
+PHASE_LEVELS = (("amplify", "bias_ok", "vddd", True), ("amplify", "xcore.en_amp_analog", "vdda", True),
+                ("amplify", "xcore.vcm_track_analog", "vdda", False), ("sleep", "bias_ok", "vddd", False),
+                ("sleep", "xcore.en_bias_analog", "vdda", False))
+PHASE_NODES = sorted({node for _, node, supply, _ in PHASE_LEVELS} | {supply for _, _, supply, _ in PHASE_LEVELS})
 WINDOW_LINE = re.compile(r"^window (\w+) (\S+) (\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*(error\b|.*\baborted\b|warning from checkvalid|.*\bmeas\w* .*\bfailed\b)",
                         re.IGNORECASE)
@@ -227,6 +233,24 @@ def read_windows(text):
     return windows
 
 
+def check_phases(time, waves, windows):
+    """Fail unless the core is awake and released in the amplify window and asleep in the sleep window.
+
+    bias_ok is the reference's detector and supply guard on vddd, so it is high
+    only while the self-biased reference runs.
+    """
+    missing = [name for name in PHASE_NODES if name not in waves]
+    if missing:
+        raise StressError(f"node {', '.join(missing)} is not in the waveforms")
+    for window, node, supply, high in PHASE_LEVELS:
+        start, stop = windows[window]
+        mask = (time >= start) & (time <= stop)
+        above = waves[node][mask] > waves[supply][mask] / 2
+        if not (above.all() if high else not above.any()):
+            level = "high" if high else "low"
+            raise StressError(f"{node} is not {level} through the {window} window, so the core is not in that phase")
+
+
 def device_stress(devices, time, waves, windows):
     """For each window, each device's largest voltage between two terminals, its pair and the time."""
     def wave(name):
@@ -292,6 +316,7 @@ def main():
         log = command_bench.run_deck(folder, DECK, StressError, ERROR_LINE)
         windows = read_windows(log)
         time, waves = read_raw(folder / RAW)
+        check_phases(time, waves, windows)
         stress = device_stress(devices, time, waves, windows)
         write_table(folder / DEVICE_TABLE, stress, devices)
     except (StressError, OSError) as error:
