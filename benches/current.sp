@@ -25,9 +25,11 @@ vddd vddd 0 {vddd}
 * running. en rises 20 ns after the clock edge at 5 us, once it has passed the
 * AND gate, so the sequencer waits a whole clock as in its slowest wake.
 * The clock runs from 4 us for 48 cycles, 3 us past ready, and again from 49 us
-* to the end. Between the two the sequencer holds its own clock off, and the
-* active figure is vdda's alone, so a running bench clock would only cost
-* simulation time there.
+* to the end. Between the two the bench stops it at the pin, to save
+* simulation time, so ready_vddd_na is a figure with the clock stopped. The
+* active figure is vdda's alone. A running clock there would still toggle
+* the clock gate's latch and AND gate every cycle, although the sequencer
+* holds its own clock off in READY.
 ven en_source 0 pwl(0 0 5.02u 0 5.025u {vddd} 50u {vddd} 50.005u 0)
 vclk_wake clk_source clk_sleep pulse(0 {vddd} 4u 5n 5n 120n 250n 48)
 vclk_sleep clk_sleep 0 pulse(0 {vddd} 49u 5n 5n 120n 250n 124)
@@ -71,7 +73,7 @@ echo "powerdown_vddd_na = $&pd_vddd"
 
 * VDDD BY STATE AND OUT IN SLEEP
 * The wake's charge runs from the enable edge to 3 us past ready, while the
-* sequencer's clock runs. In READY the sequencer has stopped its own clock.
+* bench clock runs. From 25 to 45 us the bench clock is stopped at the pin.
 meas tran q_wake integ i(vmeter) from=5u to=16u
 meas tran q_ready integ i(vmeter) from=25u to=45u
 meas tran out_sleep avg v(out) from=60u to=80u

@@ -118,18 +118,21 @@ corner is named.
      - In sleep every follower line is clamped off (PMOS gates to vdda,
        NMOS gates to vssa) and is tracked again at every wake.
      - The current bench measures power-down 10 to 30 us after en falls,
-       after a completed wake (28.1 nA at tt, 41.0 nA at fast_hot,
-       extracted core).
+       after a completed wake (29.5 nA at tt, 42.2 nA at fast_hot,
+       clean-clone sign-off run of 2026-12-27, extracted core, vddd from
+       cell netlists).
    * - S3
      - A sequencer clocked through sleep draws about 0.7 uA from vddd,
        which the vdda-only power-down figure left out.
      - serious
-     - The sequencer gates its own clock, which runs only from the wake
-       request until ready, and en low clears every flip-flop.
+     - The sequencer gates its own clock, which runs from the wake request
+       until ready and again while the reference is down, and en low clears
+       every flip-flop.
      - powerdown_na in the current bench is the sum of the macro's vdda and
-       vddd currents, with the bench clock running. At tt 27.6 nA of the
-       28.1 nA is vddd (extracted core), where the running clock still
-       toggles the clock gate's inputs.
+       vddd currents, with the bench clock running. At tt 27.5 nA of the
+       29.5 nA is vddd, where the running clock still toggles the clock
+       gate's inputs. The vddd share comes from the kit's cell netlists,
+       which carry no junction or wiring capacitance, so it is understated.
 
 Review of the first circuit
 ---------------------------
@@ -525,3 +528,10 @@ with visnel_tia extracted, unless another run is named.
      - A rail switch in sleep on both drains, the guard stack's inner
        nodes and nand_1.
      - device_rating and device_rating_high_supply (stress bench).
+   * - Q9
+     - vddd figures came from cell netlists without junction or wiring
+       capacitance, unmarked, and the awake one with the clock stopped at
+       the pin.
+     - moderate
+     - Each vddd figure says so.
+     - Not measured: no bench runs extracted cells.

@@ -53,7 +53,7 @@ signoff/visnel.toml is a configuration of kind models, and signoff marks every r
 | wake to within 3 mV, worst of three wakes at both enable phases (us) | wake | at most 20 (stretch 10), project at most 8 | 6.84 | 7.34 | 6.40 |
 | held line 1 us after the release, against its level in the amplify phase, worst line and wake (mV) | wake | project, at most 2 | 0.864 | 0.846 | 1.012 |
 | active current (uA) | current | at most 150 at tt | 119.8 | | |
-| power-down current, vdda and vddd (nA) | current | at most 200 | 29.5 | 26.4 | 42.2 |
+| power-down current, vdda and vddd (nA) | current; vddd from cell netlists without junction or wiring capacitance, understated | at most 200 | 29.5 | 26.4 | 42.2 |
 | LED pulse gain through the whole macro (kOhm) | pulse | 75 to 125 | 99.2 | 108.8 | 88.7 |
 | saturation margin, zero and full scale, worst of 10 mismatch samples (mV) | headroom | at least 0 at slow_cold | | 107.0 | |
 | transimpedance loop phase margin (deg) | loop | at least 45 | 87.6 | 90.6 | 83.1 |

@@ -79,7 +79,7 @@ Every row of the specification, and the project's own rows of this version, at t
 | wake to within 3 mV, worst enable phase | at most 20 us, project 8 us | 6.84 | 7.34, slow_cold | extracted, wake bench, whole circuit |
 | held line 1 us after the release (project) | at most 2 mV | 0.864 | 1.012, fast_hot | extracted, wake bench, whole circuit |
 | active current from vdda | at most 150 uA at tt | 119.8 | | extracted, current bench |
-| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.2, fast_hot | extracted, current bench |
+| power-down current, vdda and vddd | at most 200 nA | 29.5 | 42.2, fast_hot | extracted, current bench; vddd from cell netlists without junction or wiring capacitance, understated |
 | LED pulse gain through the macro | 75 to 125 kOhm | 99.2 | 88.7, fast_hot | extracted, pulse bench, whole circuit |
 | saturation margin at full scale and zero, 10 samples | at least 0 mV at slow_cold | | 107.0, slow_cold | extracted, headroom bench |
 | transimpedance loop phase margin | at least 45 deg | 87.6 | 83.1, fast_hot | extracted, loop bench |
@@ -139,9 +139,11 @@ Once held, each line drifts with the leakage of its switches and clamps. With th
 
 | state | vdda | vddd | source |
 |---|---|---|---|
-| awake, after ready | 119.8 uA at tt | 0.79 nA at tt, 6.7 nA at fast_hot, clock stopped by the sequencer | current bench |
+| awake, after ready | 119.8 uA at tt | 0.79 nA at tt, 6.7 nA at fast_hot with the clock stopped at the pin; not characterised with the clock running, as it must while en is high | current bench |
 | asleep, clock running | 1.9 nA at tt, 3.1 nA at fast_hot | 27.5 nA at tt, 39.1 nA at fast_hot | current bench |
 | one wake, enable edge to 3 us after ready | | 8.1 pC at tt, 9.7 pC at fast_hot | current bench |
+
+The vddd figures come from the kit's cell netlists, which carry no junction or wiring capacitance, so they understate the current that the running clock draws through the clock gate's inputs.
 
 ### Device ratings
 
