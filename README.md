@@ -151,7 +151,7 @@ Set up and run the tests, pytest and then the whole sign-off of both configurati
 | command | what it runs | run time on 8 cores |
 |---|---|---|
 | make pulse | the pulse bench at tt, extracted core | 8 min beside a CI run on the same machine, 81 s on a quiet one (2026-12-26) |
-| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | 68 minutes in a clean-clone CI run of 2026-12-27 on a quiet machine (22 minutes for the rows, 45 for the planted faults), 81 minutes in another beside two to three power-on runs |
+| make check | pytest, then signoff/visnel.toml and signoff/visnel_tia.toml | 49 and 68 minutes in two clean-clone CI runs of 2026-12-27 on a quiet machine (14 and 22 minutes for the rows, 34 and 45 for the planted faults), 81 minutes in another beside two to three power-on runs |
 | make layout | Magic's device units and the layout script | about 10 seconds |
 | make layout-png | the layout plot in doc/ | a few seconds |
 | make model | the noise model's bench at the three corners, and the noise-by-term plot in doc/ | about 2 minutes |
